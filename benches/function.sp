@@ -1,0 +1,60 @@
+neesa function: full-scale dc staircase at 20 MS/s
+.include benches/fixture.spice
+
+* level k is applied at 50k - 20 ns, inside the hold before its tracking phase
+vsigp sigp vcm pwl(0 0 280n 0 281n 0.3 330n 0.3 331n -0.3 380n -0.3 381n 0.15 430n 0.15 431n -0.15)
+vsign sign vcm pwl(0 0 280n 0 281n -0.3 330n -0.3 331n 0.3 380n 0.3 381n -0.15 430n -0.15 431n 0.15)
+
+* start at the common mode so the cmfb needs no start-up
+.ic v(outp)=0.9 v(outn)=0.9 v(xdut.xp)=0.9 v(xdut.xn)=0.9 v(xdut.cmc)=0.82
+
+.tran 0.1n 503n
+.save v(vcm) v(outp) v(outn) v(farp) v(farn) v(sigp) v(sign) i(vdd)
+
+.control
+run
+let outd = v(outp) - v(outn)
+let outcm = (v(outp) + v(outn))/2 - v(vcm)
+let ind = v(sigp) - v(sign)
+let loadd = v(outp) - v(farp) - v(outn) + v(farn)
+
+* common mode at the first measured hold must be within 20 mV of vcm
+meas tran cm_first find outcm at=349.9n
+let cm_gate_ramp = (time - 1n) * (0.02 - abs(cm_first))
+meas tran cm_valid when cm_gate_ramp=1e-15 rise=1
+
+* held values at the end of each hold
+meas tran held1 find outd at=349.9n
+meas tran held2 find outd at=399.9n
+meas tran held3 find outd at=449.9n
+meas tran held4 find outd at=499.9n
+meas tran in1 find ind at=320n
+meas tran in2 find ind at=370n
+meas tran in3 find ind at=420n
+meas tran in4 find ind at=470n
+
+* values the next stage took, read in the following tracking phase
+meas tran load1 find loadd at=352n
+meas tran load2 find loadd at=402n
+meas tran load3 find loadd at=452n
+meas tran load4 find loadd at=502n
+
+meas tran idd_avg avg i(vdd) from=300n to=500n
+
+let err = abs(vector(4))
+let err[0] = abs(held1 - in1)
+let err[1] = abs(held2 - in2)
+let err[2] = abs(held3 - in3)
+let err[3] = abs(held4 - in4)
+let lerr = abs(vector(4))
+let lerr[0] = abs(load1 - in1)
+let lerr[1] = abs(load2 - in2)
+let lerr[2] = abs(load3 - in3)
+let lerr[3] = abs(load4 - in4)
+let held_error_mv = 1000*vecmax(err) + 0*cm_valid
+let load_error_mv = 1000*vecmax(lerr) + 0*cm_valid
+let idd_ma = -1000*idd_avg
+let cm_first_mv = 1000*cm_first
+print held_error_mv load_error_mv idd_ma cm_first_mv
+.endc
+.end

@@ -1,0 +1,23 @@
+* neesa track-and-hold, one channel
+.subckt neesa inp inn outp outn clk f2e iref vcm vdd vss
+xclkgen clk f1 f1b f1e f1eb f2 f2b f2e vdd vss clkgen
+xbias iref vbn vbnc vbp vbpc vbcm vdd vss bias
+xota xp xn outp outn cmc vbn vbnc vbp vbpc vdd vss ota
+xcmfb outp outn cmc vcm vbcm f1 f1b f2 f2b vdd vss cmfb
+xsampler inp inn xp xn outp outn f1 f1b f1e f1eb f2 f2b vdd vss sampler
+
+* wire loads
+cwoutp outp vss 15f $ wire load, ota to sampler and load
+cwoutn outn vss 15f $ wire load
+cwf1 f1 vss 20f $ wire load, clock lines across the cell
+cwf1b f1b vss 20f $ wire load
+cwf1e f1e vss 10f $ wire load
+cwf1eb f1eb vss 10f $ wire load
+cwf2 f2 vss 20f $ wire load
+cwf2b f2b vss 20f $ wire load
+cwvbn vbn vss 10f $ wire load, bias lines
+cwvbnc vbnc vss 10f $ wire load
+cwvbp vbp vss 10f $ wire load
+cwvbpc vbpc vss 10f $ wire load
+cwvbcm vbcm vss 10f $ wire load
+.ends neesa
