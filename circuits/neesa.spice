@@ -1,8 +1,13 @@
 * neesa track-and-hold, one channel
 .subckt neesa inp inn outp outn clk f2e iref vcm vdd vss
+xring inp inn outp outn xp xn cmc vbn vbnc vbp vbpc clk f2e iref vcm vdd vss neesa_ring
+xota xp xn outp outn cmc vbn vbnc vbp vbpc vdd vss ota
+.ends neesa
+
+* everything around the ota, so that loop probes can sit on the ota outputs
+.subckt neesa_ring inp inn outp outn xp xn cmc vbn vbnc vbp vbpc clk f2e iref vcm vdd vss
 xclkgen clk f1 f1b f1e f1eb f2 f2b f2e vdd vss clkgen
 xbias iref vbn vbnc vbp vbpc vbcm vdd vss bias
-xota xp xn outp outn cmc vbn vbnc vbp vbpc vdd vss ota
 xcmfb outp outn cmc vcm vbcm f1 f1b f2 f2b vdd vss cmfb
 xsampler inp inn xp xn outp outn f1 f1b f1e f1eb f2 f2b vdd vss sampler
 
@@ -20,4 +25,4 @@ cwvbnc vbnc vss 10f $ wire load
 cwvbp vbp vss 10f $ wire load
 cwvbpc vbpc vss 10f $ wire load
 cwvbcm vbcm vss 10f $ wire load
-.ends neesa
+.ends neesa_ring
