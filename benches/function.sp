@@ -9,7 +9,7 @@ vsign sign vcm pwl(0 0 280n 0 281n -0.3 330n -0.3 331n 0.3 380n 0.3 381n -0.15 4
 .ic v(outp)=0.9 v(outn)=0.9 v(xdut.xp)=0.9 v(xdut.xn)=0.9 v(xdut.cmc)=0.82
 
 .tran 0.1n 503n
-.save v(vcm) v(outp) v(outn) v(farp) v(farn) v(sigp) v(sign) i(vdd)
+.save v(vcm) v(f2e) v(outp) v(outn) v(farp) v(farn) v(sigp) v(sign) i(vdd)
 
 .control
 run
@@ -33,11 +33,11 @@ meas tran in2 find ind at=370n
 meas tran in3 find ind at=420n
 meas tran in4 find ind at=470n
 
-* values the next stage took, read in the following tracking phase
-meas tran load1 find loadd at=352n
-meas tran load2 find loadd at=402n
-meas tran load3 find loadd at=452n
-meas tran load4 find loadd at=502n
+* values the next stage took, read as its switch turns off
+meas tran load1 find loadd when v(f2e)=0.2 fall=7
+meas tran load2 find loadd when v(f2e)=0.2 fall=8
+meas tran load3 find loadd when v(f2e)=0.2 fall=9
+meas tran load4 find loadd when v(f2e)=0.2 fall=10
 
 meas tran idd_avg avg i(vdd) from=300n to=500n
 
