@@ -30,8 +30,8 @@ iinjn 0 jn dc 0 ac 0
 * next stage, 0.5 pF whose far plate f2e ties to vcm
 xloadp farp outp sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81
 xloadn farn outn sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81
-xswp farp f2e vcm 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ settles the far plate in about 1 ns at slow_hot
-xswn farn f2e vcm 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xswp farp f2e vcm 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.6 ps=60.6 $ the far plate sits at vcm, where an nfet_01v8 is weak at slow_cold
+xswn farn f2e vcm 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.6 ps=60.6
 cwfarp farp 0 10f $ wire load, next stage input
 cwfarn farn 0 10f $ wire load, next stage input
 
@@ -50,6 +50,7 @@ vkcn kcn xp dc 0
 * start at the common mode so the cmfb needs no start-up
 .ic v(outp)=0.9 v(outn)=0.9 v(xp)=0.9 v(xn)=0.9 v(cmc)=0.82
 
-* the frozen operating points need a guess near the transient's state: without it the hsa-mode
-* op at slow_cold fails to converge and falls back to a transient op in the wrong state
-.nodeset v(outp)=0.9 v(outn)=0.9 v(xp)=0.9 v(xn)=0.9 v(cmc)=0.82 v(vbn)=0.77 v(vbp)=0.6 v(vbpc)=0.33 v(vbnc)=1.1 v(xring.vbcm)=0.82
+* the frozen operating points need a guess for the signal nodes: without it the hsa-mode op at
+* slow_cold fails to converge and falls back to a transient op in the wrong state; a guess for
+* the bias nodes as well makes the first op fail instead
+.nodeset v(outp)=0.9 v(outn)=0.9 v(xp)=0.9 v(xn)=0.9 v(cmc)=0.82

@@ -2,13 +2,13 @@ neesa function: full-scale dc staircase at 20 MS/s
 .include benches/fixture.spice
 
 * level k is applied at 50k - 20 ns, inside the hold before its tracking phase
-vsigp sigp vcm pwl(0 0 280n 0 281n 0.3 330n 0.3 331n -0.3 380n -0.3 381n 0.15 430n 0.15 431n -0.15)
-vsign sign vcm pwl(0 0 280n 0 281n -0.3 330n -0.3 331n 0.3 380n 0.3 381n -0.15 430n -0.15 431n 0.15)
+vsigp sigp vcm pwl(0 0 580n 0 581n 0.3 630n 0.3 631n -0.3 680n -0.3 681n 0.15 730n 0.15 731n -0.15)
+vsign sign vcm pwl(0 0 580n 0 581n -0.3 630n -0.3 631n 0.3 680n 0.3 681n -0.15 730n -0.15 731n 0.15)
 
 * start at the common mode so the cmfb needs no start-up
 .ic v(outp)=0.9 v(outn)=0.9 v(xdut.xp)=0.9 v(xdut.xn)=0.9 v(xdut.cmc)=0.82
 
-.tran 0.1n 503n
+.tran 0.1n 803n
 .save v(vcm) v(f2e) v(outp) v(outn) v(farp) v(farn) v(sigp) v(sign) i(vdd)
 
 .control
@@ -19,27 +19,27 @@ let ind = v(sigp) - v(sign)
 let loadd = v(outp) - v(farp) - v(outn) + v(farn)
 
 * common mode at the first measured hold must be within 20 mV of vcm
-meas tran cm_first find outcm at=349.9n
+meas tran cm_first find outcm at=649.9n
 let cm_gate_ramp = (time - 1n) * (0.02 - abs(cm_first))
 meas tran cm_valid when cm_gate_ramp=1e-15 rise=1
 
 * held values at the end of each hold
-meas tran held1 find outd at=349.9n
-meas tran held2 find outd at=399.9n
-meas tran held3 find outd at=449.9n
-meas tran held4 find outd at=499.9n
-meas tran in1 find ind at=320n
-meas tran in2 find ind at=370n
-meas tran in3 find ind at=420n
-meas tran in4 find ind at=470n
+meas tran held1 find outd at=649.9n
+meas tran held2 find outd at=699.9n
+meas tran held3 find outd at=749.9n
+meas tran held4 find outd at=799.9n
+meas tran in1 find ind at=620n
+meas tran in2 find ind at=670n
+meas tran in3 find ind at=720n
+meas tran in4 find ind at=770n
 
 * values the next stage took, read as its switch turns off
-meas tran load1 find loadd when v(f2e)=0.2 fall=7
-meas tran load2 find loadd when v(f2e)=0.2 fall=8
-meas tran load3 find loadd when v(f2e)=0.2 fall=9
-meas tran load4 find loadd when v(f2e)=0.2 fall=10
+meas tran load1 find loadd when v(f2e)=0.2 fall=13
+meas tran load2 find loadd when v(f2e)=0.2 fall=14
+meas tran load3 find loadd when v(f2e)=0.2 fall=15
+meas tran load4 find loadd when v(f2e)=0.2 fall=16
 
-meas tran idd_avg avg i(vdd) from=300n to=500n
+meas tran idd_avg avg i(vdd) from=600n to=800n
 
 let err = abs(vector(4))
 let err[0] = abs(held1 - in1)

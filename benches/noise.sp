@@ -37,9 +37,11 @@ alter vksn dc = $&sense_n1
 alter rksp 1e9
 alter rksn 1e9
 op
-let op_cm_error = abs((v(outp) + v(outn))/2 - v(vcm) - tran1.tran_cm1)
-let op_diff_error = abs(v(outp) - v(outn) - tran1.tran_diff1)
+let op_cm_error = (v(outp) + v(outn))/2 - v(vcm) - tran1.tran_cm1
+let op_diff_error = v(outp) - v(outn) - tran1.tran_diff1
 print op_cm_error op_diff_error
+let op_cm_error = abs(op_cm_error)
+let op_diff_error = abs(op_diff_error)
 set op_cm = "$&op_cm_error"
 set op_diff = "$&op_diff_error"
 
@@ -49,6 +51,8 @@ alter vsign ac = -1
 ac dec 10 100k 10meg
 let plate_swing = mag(v(xring.xsampler.plate_p) - v(xn))
 let cs_vector = mag(i(vampp))/(2*pi*real(frequency)*plate_swing)
+* op_ok is 2 only with both errors inside their limits, otherwise the gate falls through zero
+* at 200 kHz and the rise=1 measure finds nothing
 let op_ok = (0.01 - $op_cm)/abs(0.01 - $op_cm) + (0.001 - $op_diff)/abs(0.001 - $op_diff)
 let op_gate = (real(frequency) - 2e5)*(op_ok - 1)
 meas ac op_valid_sample when op_gate=0 rise=1
@@ -58,7 +62,9 @@ print cs_pf
 alter vsigp ac = 0
 alter vsign ac = 0
 
-noise v(outp,outn) vsigp dec 20 1k 10g 1
+* .save above also limits what .noise keeps, and with nothing saved it will not run
+save all
+noise v(xn,xp) vsigp dec 20 1k 10g 1
 print all > noise_sample.txt
 
 * hold phase, sampling capacitors kept as well
@@ -70,15 +76,19 @@ alter vkcn dc = $&tran1.samp_n2
 alter rkcp 1e9
 alter rkcn 1e9
 op
-let op_cm_error = abs((v(outp) + v(outn))/2 - v(vcm) - tran1.tran_cm2)
-let op_diff_error = abs(v(outp) - v(outn) - tran1.tran_diff2)
+let op_cm_error = (v(outp) + v(outn))/2 - v(vcm) - tran1.tran_cm2
+let op_diff_error = v(outp) - v(outn) - tran1.tran_diff2
 print op_cm_error op_diff_error
+let op_cm_error = abs(op_cm_error)
+let op_diff_error = abs(op_diff_error)
 set op_cm = "$&op_cm_error"
 set op_diff = "$&op_diff_error"
 
 * feedback factor, so cp over cs comes from this operating point
-alter veinjp ac = 1
-alter veinjn ac = -1
+* inject current, not series voltage: a series source drives the ota output about 1 V away from outp,
+* and the input pair's gate-drain overlap then adds some 200 fF to the summing node that is not there
+alter iinjp ac = 1
+alter iinjn ac = -1
 ac dec 10 100k 10meg
 let beta_vector = mag((v(xn) - v(xp))/(v(outp) - v(outn)))
 let op_ok = (0.01 - $op_cm)/abs(0.01 - $op_cm) + (0.001 - $op_diff)/abs(0.001 - $op_diff)
@@ -87,8 +97,8 @@ meas ac op_valid_hold when op_gate=0 rise=1
 meas ac beta find beta_vector at=1e6
 let cp_ratio = 1/beta - 1 + 0*op_valid_hold
 print cp_ratio
-alter veinjp ac = 0
-alter veinjn ac = 0
+alter iinjp ac = 0
+alter iinjn ac = 0
 
 noise v(outp,outn) vsigp dec 20 1k 10g 1
 print all > noise_hold.txt

@@ -8,7 +8,7 @@ vsign sign vcm sin(0 -0.3 2.1875meg 0 0 10)
 * start at the common mode so the cmfb needs no start-up
 .ic v(outp)=0.9 v(outn)=0.9 v(xdut.xp)=0.9 v(xdut.xn)=0.9 v(xdut.cmc)=0.82
 
-.tran 0.1n 3500n
+.tran 0.1n 3800n
 .save v(vcm) v(outp) v(outn)
 
 .control
@@ -17,15 +17,15 @@ let outd = v(outp) - v(outn)
 let outcm = (v(outp) + v(outn))/2 - v(vcm)
 
 * common mode at the first measured hold must be within 20 mV of vcm
-meas tran cm_first find outcm at=349.9n
+meas tran cm_first find outcm at=649.9n
 let cm_gate_ramp = (time - 1n) * (0.02 - abs(cm_first))
 meas tran cm_valid when cm_gate_ramp=1e-15 rise=1
 
-* held value at the end of each of the 64 holds after six lead-in periods
+* held value at the end of each of the 64 holds after twelve lead-in periods
 let held = vector(64)
 let k = 0
 repeat 64
-  let sample_time = (k + 7)*50n - 0.1n
+  let sample_time = (k + 13)*50n - 0.1n
   meas tran held_sample find outd at=$&sample_time > /dev/null
   let held[k] = held_sample
   let k = k + 1

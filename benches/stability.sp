@@ -56,7 +56,9 @@ let ti = (i(vampp) - i(vampn))/(i(veinjp) - i(veinjn))
 let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let loop_db = db(loop)
 let loop_phase = 180/pi*cph(loop)
-let op_gate = (real(frequency) - 2e3)*(0.01 - $op_cm)*(0.001 - $op_diff)/abs(0.001 - $op_diff)
+* op_ok is 2 only with both errors inside their limits, otherwise the gate falls through zero
+let op_ok = (0.01 - $op_cm)/abs(0.01 - $op_cm) + (0.001 - $op_diff)/abs(0.001 - $op_diff)
+let op_gate = (real(frequency) - 2e3)*(op_ok - 1)
 meas ac op_valid_sample when op_gate=0 rise=1
 meas ac dm_gain_sample_db find loop_db at=1e5
 meas ac ugf_sample_hz when loop_db=0
@@ -117,7 +119,9 @@ let ti = (i(vampp) - i(vampn))/(i(veinjp) - i(veinjn))
 let loop = (ac5.tv*ti - 1)/(ac5.tv + ti + 2)
 let loop_db = db(loop)
 let loop_phase = 180/pi*cph(loop)
-let op_gate = (real(frequency) - 2e3)*(0.01 - $op_cm)*(0.001 - $op_diff)/abs(0.001 - $op_diff)
+* op_ok is 2 only with both errors inside their limits, otherwise the gate falls through zero
+let op_ok = (0.01 - $op_cm)/abs(0.01 - $op_cm) + (0.001 - $op_diff)/abs(0.001 - $op_diff)
+let op_gate = (real(frequency) - 2e3)*(op_ok - 1)
 meas ac op_valid_hold when op_gate=0 rise=1
 meas ac dm_gain_hold_db find loop_db at=1e5
 meas ac ugf_hold_hz when loop_db=0

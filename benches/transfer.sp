@@ -2,13 +2,13 @@ neesa transfer: nine dc levels from -0.6 to +0.6 V at 20 MS/s
 .include benches/fixture.spice
 
 * level k is applied at 50k - 20 ns, inside the hold before its tracking phase
-vsigp sigp vcm pwl(0 0 280n 0 281n -0.3 330n -0.3 331n -0.225 380n -0.225 381n -0.15 430n -0.15 431n -0.075 480n -0.075 481n 0 530n 0 531n 0.075 580n 0.075 581n 0.15 630n 0.15 631n 0.225 680n 0.225 681n 0.3)
-vsign sign vcm pwl(0 0 280n 0 281n 0.3 330n 0.3 331n 0.225 380n 0.225 381n 0.15 430n 0.15 431n 0.075 480n 0.075 481n 0 530n 0 531n -0.075 580n -0.075 581n -0.15 630n -0.15 631n -0.225 680n -0.225 681n -0.3)
+vsigp sigp vcm pwl(0 0 580n 0 581n -0.3 630n -0.3 631n -0.225 680n -0.225 681n -0.15 730n -0.15 731n -0.075 780n -0.075 781n 0 830n 0 831n 0.075 880n 0.075 881n 0.15 930n 0.15 931n 0.225 980n 0.225 981n 0.3)
+vsign sign vcm pwl(0 0 580n 0 581n 0.3 630n 0.3 631n 0.225 680n 0.225 681n 0.15 730n 0.15 731n 0.075 780n 0.075 781n 0 830n 0 831n -0.075 880n -0.075 881n -0.15 930n -0.15 931n -0.225 980n -0.225 981n -0.3)
 
 * start at the common mode so the cmfb needs no start-up
 .ic v(outp)=0.9 v(outn)=0.9 v(xdut.xp)=0.9 v(xdut.xn)=0.9 v(xdut.cmc)=0.82
 
-.tran 0.1n 750n
+.tran 0.1n 1050n
 .save v(vcm) v(outp) v(outn) v(sigp) v(sign)
 
 .control
@@ -18,29 +18,29 @@ let outcm = (v(outp) + v(outn))/2 - v(vcm)
 let ind = v(sigp) - v(sign)
 
 * common mode at the first measured hold must be within 20 mV of vcm
-meas tran cm_first find outcm at=349.9n
+meas tran cm_first find outcm at=649.9n
 let cm_gate_ramp = (time - 1n) * (0.02 - abs(cm_first))
 meas tran cm_valid when cm_gate_ramp=1e-15 rise=1
 
 * end of each hold, and the input it tracked
-meas tran y0 find outd at=349.9n
-meas tran y1 find outd at=399.9n
-meas tran y2 find outd at=449.9n
-meas tran y3 find outd at=499.9n
-meas tran y4 find outd at=549.9n
-meas tran y5 find outd at=599.9n
-meas tran y6 find outd at=649.9n
-meas tran y7 find outd at=699.9n
-meas tran y8 find outd at=749.9n
-meas tran x0 find ind at=320n
-meas tran x1 find ind at=370n
-meas tran x2 find ind at=420n
-meas tran x3 find ind at=470n
-meas tran x4 find ind at=520n
-meas tran x5 find ind at=570n
-meas tran x6 find ind at=620n
-meas tran x7 find ind at=670n
-meas tran x8 find ind at=720n
+meas tran y0 find outd at=649.9n
+meas tran y1 find outd at=699.9n
+meas tran y2 find outd at=749.9n
+meas tran y3 find outd at=799.9n
+meas tran y4 find outd at=849.9n
+meas tran y5 find outd at=899.9n
+meas tran y6 find outd at=949.9n
+meas tran y7 find outd at=999.9n
+meas tran y8 find outd at=1049.9n
+meas tran x0 find ind at=620n
+meas tran x1 find ind at=670n
+meas tran x2 find ind at=720n
+meas tran x3 find ind at=770n
+meas tran x4 find ind at=820n
+meas tran x5 find ind at=870n
+meas tran x6 find ind at=920n
+meas tran x7 find ind at=970n
+meas tran x8 find ind at=1020n
 
 * least-squares line
 let x = vector(9)

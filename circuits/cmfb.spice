@@ -3,32 +3,33 @@
 .subckt cmfb outp outn cmc vcm vbcm f1 f1b f2 f2b vdd vss
 
 * sense capacitors
-xcsp cmc outp sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ 100 fF, couples about 0.55 of the output common mode onto the sink gates
-xcsn cmc outn sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xcsp cmc outp sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51 $ 150 fF against about 0.5 pF of sink gates on cmc
+xcsn cmc outn sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 
 * refresh capacitors
-xcrp rtopp rbotp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, half the sense value, so a start-up error at least halves each period
-xcrn rtopn rbotn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcrp rtopp rbotp sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51 $ 150 fF, equal to the sense value, so a start-up error halves each period and switch charge is diluted
+xcrn rtopn rbotn sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 
 * f1, refresh capacitors charged to vcm - vbcm
-xs1pn rtopp f1 vbcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs1pp rtopp f1b vbcm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs2pn rbotp f1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2pp rbotp f1b vcm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs1nn rtopn f1 vbcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs1np rtopn f1b vbcm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs2nn rbotn f1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2np rbotn f1b vcm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* minimum switches, because their channel charge offsets the output common mode
+xs1pn rtopp f1 vbcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs1pp rtopp f1b vbcm vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xs2pn rbotp f1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs2pp rbotp f1b vcm vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xs1nn rtopn f1 vbcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs1np rtopn f1b vbcm vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xs2nn rbotn f1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs2np rbotn f1b vcm vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * f2, refresh capacitors across the sense capacitors
-xs3pn rtopp f2 cmc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs3pp rtopp f2b cmc vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs4pn rbotp f2 outp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs4pp rbotp f2b outp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs3nn rtopn f2 cmc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs3np rtopn f2b cmc vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs4nn rbotn f2 outn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs4np rbotn f2b outn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs3pn rtopp f2 cmc vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs3pp rtopp f2b cmc vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xs4pn rbotp f2 outp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs4pp rbotp f2b outp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xs3nn rtopn f2 cmc vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs3np rtopn f2b cmc vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xs4nn rbotn f2 outn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs4np rbotn f2b outn vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * wire loads
 cwcmc cmc vss 5f $ wire load

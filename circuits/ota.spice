@@ -22,6 +22,6 @@ xncp outp vbnc sinkp vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=3 mult=3 ad=0.87 as
 xncn outn vbnc sinkn vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=3 mult=3 ad=0.87 as=0.87 pd=7.6 ps=7.6
 
 * sinks, gates driven by the cmfb
-xsnp sinkp cmc vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 m=3 mult=3 ad=0.87 as=0.87 pd=7.6 ps=7.6 $ 60 uA at high overdrive for low gm
-xsnn sinkn cmc vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 m=3 mult=3 ad=0.87 as=0.87 pd=7.6 ps=7.6
+xsnp sinkp cmc vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 m=3 mult=3 ad=1.74 as=1.74 pd=13.2 ps=13.2 $ 60 uA at high overdrive for low gm, long so the replica unit matches
+xsnn sinkn cmc vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 m=3 mult=3 ad=1.74 as=1.74 pd=13.2 ps=13.2
 .ends ota
