@@ -16,7 +16,7 @@ xpbdio vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.6 
 
 * nmos cascode gate, left uncascoded so that the bias has no zero-current state
 xnbsrc vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xnbdio vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.29 as=0.29 pd=2.2 ps=2.2 $ weak diode puts vbnc near 1.05 V
+xnbdio vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.29 as=0.29 pd=2.2 ps=2.2 $ weak diode puts vbnc near 1.15 V
 
 * tail gate, low-voltage cascode so the diode sees the tail's vds
 xtsrc vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6

@@ -21,12 +21,12 @@ xphase2_feedback_p phase2 f1 phase2_stack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 * f1e and f1eb, ahead of the f1 delay
 xearly1_bar_n early1_bar phase1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fanout of two into the driver
 xearly1_bar_p early1_bar phase1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice n for even edges
-xf1e_n f1e early1_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 13 fF of gates and wire, sharp sampling edge
+xf1e_n f1e early1_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 30 fF of gates and wire, sharp sampling edge
 xf1e_p f1e early1_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice n for even edges
 xearly1_pass_n early1_pass vdd phase1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ always-on gate, matches the early1_bar delay
 xearly1_pass_p early1_pass vss phase1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always-on gate, matches the early1_bar delay
-xf1eb_n f1eb early1_pass vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 15 fF of gates and wire
-xf1eb_p f1eb early1_pass vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice n for even edges
+xf1eb_n f1eb early1_pass vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 40 fF of gates and wire, wider than f1e to keep the pair in step
+xf1eb_p f1eb early1_pass vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ twice n for even edges
 
 * f1 delay
 xdelay1_n delay1 phase1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the f1e lead over f1
@@ -37,11 +37,11 @@ xlate1_p late1 delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 * f1 and f1b drivers
 xlate1_bar_n late1_bar late1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fanout of about four into the driver
 xlate1_bar_p late1_bar late1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ twice n for even edges
-xf1_n f1 late1_bar vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 41 fF of gates and wire
+xf1_n f1 late1_bar vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 90 fF of gates and wire
 xf1_p f1 late1_bar vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ trimmed against f1b for equal skew on both edges
 xlate1_pass_n late1_pass vdd late1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ always-on gate, matches the late1_bar delay
 xlate1_pass_p late1_pass vss late1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ always-on gate, matches the late1_bar delay
-xf1b_n f1b late1_pass vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 50 fF of gates and wire
+xf1b_n f1b late1_pass vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 120 fF of gates and wire
 xf1b_p f1b late1_pass vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ twice n for even edges
 
 * f1 and f1b alignment
@@ -55,7 +55,7 @@ xf1_align_p f1 f1b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd
 * f2e, ahead of the f2 delay
 xearly2_bar_n early2_bar phase2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fanout of four into the driver
 xearly2_bar_p early2_bar phase2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice n for even edges
-xf2e_n f2e early2_bar vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 27 fF of next-stage gates and wire
+xf2e_n f2e early2_bar vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 70 fF of next-stage gates and wire
 xf2e_p f2e early2_bar vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice n for even edges
 
 * f2 delay
@@ -67,11 +67,11 @@ xlate2_p late2 delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 * f2 and f2b drivers
 xlate2_bar_n late2_bar late2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fanout of about four into the driver
 xlate2_bar_p late2_bar late2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ twice n for even edges
-xf2_n f2 late2_bar vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 41 fF of gates and wire
+xf2_n f2 late2_bar vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 90 fF of gates and wire
 xf2_p f2 late2_bar vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ trimmed against f2b for equal skew on both edges
 xlate2_pass_n late2_pass vdd late2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ always-on gate, matches the late2_bar delay
 xlate2_pass_p late2_pass vss late2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ always-on gate, matches the late2_bar delay
-xf2b_n f2b late2_pass vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 50 fF of gates and wire
+xf2b_n f2b late2_pass vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 120 fF of gates and wire
 xf2b_p f2b late2_pass vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ twice n for even edges
 
 * f2 and f2b alignment

@@ -20,6 +20,7 @@ cwf1e f1e vss 10f $ wire load
 cwf1eb f1eb vss 10f $ wire load
 cwf2 f2 vss 20f $ wire load
 cwf2b f2b vss 20f $ wire load
+cwf2e f2e vss 10f $ wire load, to the cell edge
 cwvbn vbn vss 10f $ wire load, bias lines
 cwvbnc vbnc vss 10f $ wire load
 cwvbp vbp vss 10f $ wire load

@@ -67,8 +67,11 @@ so neither is used.
 The first operating point of some mismatch samples at slow_cold still falls back to a transient
 one, which starts cmc up to 250 mV away from its .ic value. With six lead-in periods those
 samples reached the first measured hold with 20 to 36 mV of common-mode error and voided their
-runs. The clocked benches now run twelve lead-in periods, after which the worst sample is within
-16 mV.
+runs. The clocked benches now run twelve lead-in periods, but one sample at slow_cold still
+started 21 mV off after them. Every simulation now carries ``rshunt=1e13`` (10 TOhm from every
+node to ground, 0.1 pA at 1 V), with which that sample converges directly. Three of the 90
+offset samples still fall back, and the worst of them is 13 mV from vcm at the first measured
+hold.
 
 Output common mode offset by the CMFB switches
 ----------------------------------------------

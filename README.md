@@ -36,31 +36,31 @@ signoff/neesa.limits.toml. The noise figure is an estimate from .noise in both p
 
 | Row | Limit | Worst | Unit | Corner | Status |
 |---|---|---|---|---|---|
-| Held-value error on a full-scale DC staircase at 20 MS/s, typical corner | at most 5.1 | 0.3453 | mV | typical | met on the schematic |
-| Held-value error on a full-scale DC staircase at 20 MS/s | at most 5.1 | 2.0093 | mV | slow_cold | met on the schematic |
-| Residual differential offset, no trim, \|mean\| + 3 sigma of 30 mismatch samples | at least -1.5, at most 1.5 | -0.29099 | mV | fast_hot, 3sigma of 30 samples | met on the schematic |
-| Gain error \|G - 1\| from nine DC levels across +-0.6 V, end of hold at 20 MS/s | at most 0.6 | 0.1453 | % | slow_cold | met on the schematic |
-| Largest deviation of the held value from the best-fit line over nine DC levels | at most 1.5 | 0.16939 | mV | slow_cold | met on the schematic |
-| Phase margin of the differential loop, sampling configuration | at least 60 | 80.572 | deg | slow_cold | met on the schematic |
-| Phase margin of the differential loop, hold configuration | at least 60 | 76.097 | deg | slow_cold | met on the schematic |
-| Phase margin of the common-mode loop, sampling configuration | at least 45 | 93.509 | deg | fast_hot | met on the schematic |
-| Phase margin of the common-mode loop, hold configuration | at least 45 | 84.548 | deg | typical | met on the schematic |
-| Held-value error after a supply ramp from 0 V with every node discharged | at most 5.1 | 2.0176 | mV | slow_cold | met on the schematic |
+| Held-value error on a full-scale DC staircase at 20 MS/s, typical corner | at most 5.1 | 0.3447 | mV | typical | met on the schematic |
+| Held-value error on a full-scale DC staircase at 20 MS/s | at most 5.1 | 2.0296 | mV | slow_cold | met on the schematic |
+| Residual differential offset, no trim, \|mean\| + 3 sigma of 30 mismatch samples | at least -1.5, at most 1.5 | -0.28813 | mV | fast_hot, 3sigma of 30 samples | met on the schematic |
+| Gain error \|G - 1\| from nine DC levels across +-0.6 V, end of hold at 20 MS/s | at most 0.6 | 0.14417 | % | slow_cold | met on the schematic |
+| Largest deviation of the held value from the best-fit line over nine DC levels | at most 1.5 | 0.16195 | mV | slow_cold | met on the schematic |
+| Phase margin of the differential loop, sampling configuration | at least 60 | 80.541 | deg | slow_cold | met on the schematic |
+| Phase margin of the differential loop, hold configuration | at least 60 | 76.057 | deg | slow_cold | met on the schematic |
+| Phase margin of the common-mode loop, sampling configuration | at least 45 | 93.514 | deg | fast_hot | met on the schematic |
+| Phase margin of the common-mode loop, hold configuration | at least 45 | 84.541 | deg | typical | met on the schematic |
+| Held-value error after a supply ramp from 0 V with every node discharged | at most 5.1 | 2.0288 | mV | slow_cold | met on the schematic |
 | Output differential noise at 85 C, estimate from .noise in both phases plus kT/C | at most 300 | 282.96 | uV rms | slow_hot temp=85 | met on the schematic |
-| Supply current at 1.8 V, 27 C and 20 MS/s | at most 1.6 | 0.52837 | mA | typical | met on the schematic |
+| Supply current at 1.8 V, 27 C and 20 MS/s | at most 1.6 | 0.52885 | mA | typical | met on the schematic |
 | Largest difference between model and transistor held values at nine DC levels, no mismatch | at most 1 | - | mV | - | not measured |
 | Model SNDR, full-scale coherent tone near 2.4 MHz, 4096 samples, slow-hot parameters | at least 50 | - | dB | - | not measured |
-| SFDR for a 64-sample coherent tone, typical corner | at least 55 | 80.257 | dB | typical | met on the schematic (stretch) |
-| Offset sigma, 3 sigma at most 0.8 mV | at most 0.266666 | 0.094893 | mV | fast_hot, sigma of 30 samples | met on the schematic (stretch) |
+| SFDR for a 64-sample coherent tone, typical corner | at least 55 | 79.666 | dB | typical | met on the schematic (stretch) |
+| Offset sigma, 3 sigma at most 0.8 mV | at most 0.266666 | 0.094066 | mV | fast_hot, sigma of 30 samples | met on the schematic (stretch) |
 
 The table is copied from build/signoff/neesa/spec/table.md of that run. The two model rows are
 not measured because the real-number model is not built yet. They stand in signoff/pending
 with the drawn views, the datasheet and the three planted faults that are not built yet, so
-the run ends in SIGNOFF OPEN and is not signed off. The run also notes that the first
-operating point of the function, transfer and offset benches converged only through ngspice's
-transient fallback at slow_cold in some runs. Those benches run twelve lead-in periods, so the
-common mode has settled by the first measured hold, and the common-mode gate of each bench
-voids any run where it has not.
+the run ends in SIGNOFF OPEN and is not signed off. The run also notes that the first operating point of 3 of the 30 offset samples at slow_cold
+converged only through ngspice's transient fallback. The clocked benches run twelve lead-in
+periods, so the common mode has settled by the first measured hold, and the common-mode gate of
+each bench voids any run where it has not. The largest common-mode error at the first measured
+hold over the 90 offset samples is 16.3 mV, against the gate's 20 mV.
 
 ## Ports
 
