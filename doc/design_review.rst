@@ -30,7 +30,7 @@ severity, the fix that went into the plan, and the bench or run that now covers 
      - high
      - Clocked benches start from .ic values, run twelve lead-in periods, and void their figures
        through a failed measure when the output common mode at the first measured hold is more
-       than 20 mV from vcm. The refresh capacitance is half the sense capacitance.
+       than 20 mV from vcm. The refresh capacitance equals the sense capacitance.
      - The cm_valid gate of the function, transfer, offset and sfdr benches. The startup bench
        covers the case with no .ic.
    * - R3
