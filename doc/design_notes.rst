@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each entry is a failure met while the blocks were brought up, with its cause and its fix.
-Figures are from schematic simulations at the corner named.
+Figures are from schematic simulations at the corner named, made with
+``signoff sim signoff/neesa.toml BENCH --corner CORNER`` for the bench named, or with the block
+benches under benches/blocks in plain ngspice where a block is named alone.
 
 Subcircuit parameters collided with the PDK
 -------------------------------------------
