@@ -18,11 +18,4 @@ rsign sign inn 100
 
 xdut inp inn outp outn clk f2e iref vcm vdd 0 neesa
 
-* next stage, 0.5 pF whose far plate f2e ties to vcm
-xloadp farp outp sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81
-xloadn farn outn sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81
-xswp farp f2e vcm 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.6 ps=60.6 $ the far plate sits at vcm, where an nfet_01v8 is weak at slow_cold
-xswn farn f2e vcm 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.6 ps=60.6
-cwfarp farp 0 10f $ wire load, next stage input
-cwfarn farn 0 10f $ wire load, next stage input
-
+.include benches/next_stage.spice
