@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 
-.PHONY: all test pytest signoff function budget blocks pending clean
+.PHONY: all test pytest signoff layout function budget blocks pending clean
 
 all: test
 
@@ -18,11 +18,20 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# drawn cells, one klayout.db script a cell
+LAYOUT_CELLS := $(patsubst layout/%.py,%,$(filter-out layout/devices.py,$(wildcard layout/*.py)))
+
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/devices.py
+	mkdir -p build/gds
+	$(PYTHON) layout/$*.py $@
 
 pending:
 	@cat signoff/pending

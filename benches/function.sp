@@ -51,10 +51,14 @@ let lerr[0] = abs(load1 - in1)
 let lerr[1] = abs(load2 - in2)
 let lerr[2] = abs(load3 - in3)
 let lerr[3] = abs(load4 - in4)
-let held_error_mv = 1000*vecmax(err) + 0*cm_valid
+let end_error_mv = 1000*vecmax(err) + 0*cm_valid
 let load_error_mv = 1000*vecmax(lerr) + 0*cm_valid
+let held_error_mv = end_error_mv
+if load_error_mv > end_error_mv
+  let held_error_mv = load_error_mv
+end
 let idd_ma = -1000*idd_avg
 let cm_first_mv = 1000*cm_first
-print held_error_mv load_error_mv idd_ma cm_first_mv
+print held_error_mv end_error_mv load_error_mv idd_ma cm_first_mv
 .endc
 .end

@@ -7,7 +7,9 @@ from pathlib import Path
 BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
 DEVICE_PREFIX = "onoise_total.m."
-COUNTED_PATHS = ("xota.", "xring.xbias.")
+# the flip gates conduct inside the hold loop, and the other sampler gates are off in hold
+SAMPLE_PATHS = ("xota.", "xring.xbias.")
+HOLD_PATHS = ("xota.", "xring.xbias.", "xring.xsampler.")
 ENTRY = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 TEMPERATURE = re.compile(r"^\s*\.temp\s+(\S+)", re.IGNORECASE)
 
@@ -46,22 +48,22 @@ def read_entries(path):
     return entries
 
 
-def counted_devices(entries):
+def counted_devices(entries, paths):
     # a sub-generator (.id, .1overf, .rd) is an entry whose parent name is an entry too
     devices = {}
     for name, value in entries.items():
         if not name.startswith(DEVICE_PREFIX) or name.rsplit(".", 1)[0] in entries:
             continue
         path = name[len(DEVICE_PREFIX):]
-        if path.startswith(COUNTED_PATHS):
+        if path.startswith(paths):
             devices[path] = value
-    if not any(path.startswith(COUNTED_PATHS[0]) for path in devices):
-        raise NoiseError(f"no {COUNTED_PATHS[0]} devices among the {DEVICE_PREFIX} entries")
+    if not any(path.startswith(paths[0]) for path in devices):
+        raise NoiseError(f"no {paths[0]} devices among the {DEVICE_PREFIX} entries")
     return devices
 
 
-def noise_power(entries):
-    return sum(value ** 2 for value in counted_devices(entries).values())
+def noise_power(entries, paths):
+    return sum(value ** 2 for value in counted_devices(entries, paths).values())
 
 
 def read_log_figures(path, names):
@@ -84,17 +86,15 @@ def read_temperature(path):
     raise NoiseError(f"{path}: no .temp line")
 
 
-def noise_terms(sample_power, hold_power, cs_pf, cp_ratio, temp_c):
+def noise_terms(sample_power, hold_power, cs_pf, temp_c):
     if cs_pf <= 0:
         raise NoiseError(f"cs_pf = {cs_pf}, expected a positive capacitance")
-    if cp_ratio < 0:
-        raise NoiseError(f"cp_ratio = {cp_ratio}, expected zero or more")
     kelvin = temp_c + ZERO_CELSIUS
     if kelvin <= 0:
         raise NoiseError(f"temperature {temp_c} C is below absolute zero")
 
     ktc = math.sqrt(2 * BOLTZMANN * kelvin / (cs_pf * 1e-12))
-    sample = math.sqrt(sample_power) * (1 + cp_ratio)
+    sample = math.sqrt(sample_power)
     hold = math.sqrt(hold_power)
     total = math.sqrt(ktc ** 2 + sample ** 2 + hold ** 2)
     return {"noise_uv": 1e6 * total, "noise_ktc_uv": 1e6 * ktc,
@@ -103,11 +103,11 @@ def noise_terms(sample_power, hold_power, cs_pf, cp_ratio, temp_c):
 
 def run_terms(folder):
     folder = Path(folder)
-    sample_power = noise_power(read_entries(folder / "noise_sample.txt"))
-    hold_power = noise_power(read_entries(folder / "noise_hold.txt"))
-    figures = read_log_figures(folder / "run.log", ["cs_pf", "cp_ratio"])
+    sample_power = noise_power(read_entries(folder / "noise_sample.txt"), SAMPLE_PATHS)
+    hold_power = noise_power(read_entries(folder / "noise_hold.txt"), HOLD_PATHS)
+    figures = read_log_figures(folder / "run.log", ["cs_pf"])
     temp_c = read_temperature(folder / "run.sp")
-    return noise_terms(sample_power, hold_power, figures["cs_pf"], figures["cp_ratio"], temp_c)
+    return noise_terms(sample_power, hold_power, figures["cs_pf"], temp_c)
 
 
 def main():

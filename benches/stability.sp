@@ -5,150 +5,149 @@ neesa stability: loop gain with the clock frozen in each phase, middlebrook doub
 .save v(jp) v(jn) vampp#branch vampn#branch veinjp#branch veinjn#branch v(vdd) v(vcm) v(outp) v(outn) v(cmc) v(xp) v(xn) v(xring.xsampler.plate_p) v(xring.xsampler.plate_n)
 
 .control
-* clocked settling, freeze instants mid-tracking and at the end of the hold
-run
-let sense_p = v(outp) - v(cmc)
-let sense_n = v(outn) - v(cmc)
-let samp_p = v(xring.xsampler.plate_p) - v(xn)
-let samp_n = v(xring.xsampler.plate_n) - v(xp)
-meas tran vdd_level find v(vdd) at=300n
-meas tran sense_p1 find sense_p at=312n
-meas tran sense_n1 find sense_n at=312n
-meas tran cm1 find v(outp) at=312n
-meas tran cmn1 find v(outn) at=312n
-meas tran vcm_level find v(vcm) at=312n
-meas tran sense_p2 find sense_p at=349.5n
-meas tran sense_n2 find sense_n at=349.5n
-meas tran samp_p2 find samp_p at=349.5n
-meas tran samp_n2 find samp_n at=349.5n
-meas tran cm2 find v(outp) at=349.5n
-meas tran cmn2 find v(outn) at=349.5n
-let tran_cm1 = (cm1 + cmn1)/2 - vcm_level
-let tran_diff1 = cm1 - cmn1
-let tran_cm2 = (cm2 + cmn2)/2 - vcm_level
-let tran_diff2 = cm2 - cmn2
+* least margins over the three inputs
+set pm_sample_least = 1000
+set pm_hold_least = 1000
+set pm_cm_sample_least = 1000
+set pm_cm_hold_least = 1000
 
-* sampling phase: clock held high, cmc kept by the sense-capacitor keepers
-alter @vclk[pulse] = [ $&vdd_level $&vdd_level 25n 0.2n 0.2n 24.8n 50n ]
-alter vksp dc = $&sense_p1
-alter vksn dc = $&sense_n1
-alter rksp 1e9
-alter rksn 1e9
-op
-let op_cm_error = (v(outp) + v(outn))/2 - v(vcm) - tran1.tran_cm1
-let op_diff_error = v(outp) - v(outn) - tran1.tran_diff1
-print op_cm_error op_diff_error
-let op_cm_error = abs(op_cm_error)
-let op_diff_error = abs(op_diff_error)
-set op_cm = "$&op_cm_error"
-set op_diff = "$&op_diff_error"
+* inputs of 0, +0.6 and -0.6 V differential, each leg half of it
+foreach leg 0 0.3 -0.3
+  let sign_leg = -1*($leg)
+  alter vsigp dc = $leg
+  alter vsign dc = $&sign_leg
 
-alter veinjp ac = 1
-alter veinjn ac = -1
-ac dec 20 1k 10g
-let tv = -(v(jp) - v(jn))/(v(outp) - v(outn))
-alter veinjp ac = 0
-alter veinjn ac = 0
-alter iinjp ac = 1
-alter iinjn ac = -1
-ac dec 20 1k 10g
-let ti = (i(vampp) - i(vampn))/(i(veinjp) - i(veinjn))
-let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
-let loop_db = db(loop)
-let loop_phase = 180/pi*cph(loop)
-* op_ok is 2 only with both errors inside their limits, otherwise the gate falls through zero
-let op_ok = (0.01 - $op_cm)/abs(0.01 - $op_cm) + (0.001 - $op_diff)/abs(0.001 - $op_diff)
-let op_gate = (real(frequency) - 2e3)*(op_ok - 1)
-meas ac op_valid_sample when op_gate=0 rise=1
-meas ac dm_gain_sample_db find loop_db at=1e5
-meas ac ugf_sample_hz when loop_db=0
-meas ac phase_sample find loop_phase when loop_db=0
-let pm_sample_deg = 180 + phase_sample + 0*op_valid_sample
-print pm_sample_deg
+  * clocked settling, freeze instants mid-tracking and at the end of the hold
+  if $?vdd_level
+    alter @vclk[pulse] = [ $vdd_level 0 25n 0.2n 0.2n 24.8n 50n ]
+  end
+  alter rksp 1e15
+  alter rksn 1e15
+  alter rkcp 1e15
+  alter rkcn 1e15
+  tran 0.1n 350n
+  let sense_p = v(outp) - v(cmc)
+  let sense_n = v(outn) - v(cmc)
+  let samp_p = v(xring.xsampler.plate_p) - v(xn)
+  let samp_n = v(xring.xsampler.plate_n) - v(xp)
+  let outcm = (v(outp) + v(outn))/2 - v(vcm)
+  let outd = v(outp) - v(outn)
+  meas tran vdd_level find v(vdd) at=300n
+  meas tran sense_p1 find sense_p at=312n
+  meas tran sense_n1 find sense_n at=312n
+  meas tran tran_cm1 find outcm at=312n
+  meas tran tran_diff1 find outd at=312n
+  meas tran sense_p2 find sense_p at=349.5n
+  meas tran sense_n2 find sense_n at=349.5n
+  meas tran samp_p2 find samp_p at=349.5n
+  meas tran samp_n2 find samp_n at=349.5n
+  meas tran tran_cm2 find outcm at=349.5n
+  meas tran tran_diff2 find outd at=349.5n
+  set vdd_level = "$&vdd_level"
+  set sense_p1 = "$&sense_p1"
+  set sense_n1 = "$&sense_n1"
+  set sense_p2 = "$&sense_p2"
+  set sense_n2 = "$&sense_n2"
+  set samp_p2 = "$&samp_p2"
+  set samp_n2 = "$&samp_n2"
+  set tran_cm1 = "$&tran_cm1"
+  set tran_diff1 = "$&tran_diff1"
+  set tran_cm2 = "$&tran_cm2"
+  set tran_diff2 = "$&tran_diff2"
 
-alter iinjp ac = 0
-alter iinjn ac = 0
-alter veinjp ac = 1
-alter veinjn ac = 1
-ac dec 20 1k 10g
-let tv = -(v(jp) + v(jn))/(v(outp) + v(outn))
-alter veinjp ac = 0
-alter veinjn ac = 0
-alter iinjp ac = 1
-alter iinjn ac = 1
-ac dec 20 1k 10g
-let ti = (i(vampp) + i(vampn))/(i(veinjp) + i(veinjn))
-let loop = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
-let loop_db = db(loop)
-let loop_phase = 180/pi*cph(loop)
-meas ac cm_gain_sample_db find loop_db at=1e5
-meas ac cm_ugf_sample_hz when loop_db=0
-meas ac cm_phase_sample find loop_phase when loop_db=0
-let pm_cm_sample_deg = 180 + cm_phase_sample + 0*ac2.op_valid_sample
-print pm_cm_sample_deg
-alter iinjp ac = 0
-alter iinjn ac = 0
+  * clock held high (1) or low (0)
+  foreach tracking 1 0
+    * in tracking the sense capacitors float, in hold the sampling capacitors too
+    if $tracking
+      alter @vclk[pulse] = [ $vdd_level $vdd_level 25n 0.2n 0.2n 24.8n 50n ]
+      alter vksp dc = $sense_p1
+      alter vksn dc = $sense_n1
+      set tran_cm = $tran_cm1
+      set tran_diff = $tran_diff1
+      set phase = sample
+    else
+      alter @vclk[pulse] = [ 0 0 25n 0.2n 0.2n 24.8n 50n ]
+      alter vksp dc = $sense_p2
+      alter vksn dc = $sense_n2
+      alter vkcp dc = $samp_p2
+      alter vkcn dc = $samp_n2
+      alter rkcp 1e9
+      alter rkcn 1e9
+      set tran_cm = $tran_cm2
+      set tran_diff = $tran_diff2
+      set phase = hold
+    end
+    alter rksp 1e9
+    alter rksn 1e9
 
-* hold phase: clock held low, sampling capacitors kept as well
-alter @vclk[pulse] = [ 0 0 25n 0.2n 0.2n 24.8n 50n ]
-alter vksp dc = $&tran1.sense_p2
-alter vksn dc = $&tran1.sense_n2
-alter vkcp dc = $&tran1.samp_p2
-alter vkcn dc = $&tran1.samp_n2
-alter rkcp 1e9
-alter rkcn 1e9
-op
-let op_cm_error = (v(outp) + v(outn))/2 - v(vcm) - tran1.tran_cm2
-let op_diff_error = v(outp) - v(outn) - tran1.tran_diff2
-print op_cm_error op_diff_error
-let op_cm_error = abs(op_cm_error)
-let op_diff_error = abs(op_diff_error)
-set op_cm = "$&op_cm_error"
-set op_diff = "$&op_diff_error"
+    * the op must land within 10 mV (common mode) and 1 mV (difference) of the transient
+    op
+    let op_cm_error = abs((v(outp) + v(outn))/2 - v(vcm) - $tran_cm)
+    let op_diff_error = abs(v(outp) - v(outn) - $tran_diff)
+    print op_cm_error op_diff_error
+    set op_cm = "$&op_cm_error"
+    set op_diff = "$&op_diff_error"
 
-alter veinjp ac = 1
-alter veinjn ac = -1
-ac dec 20 1k 10g
-let tv = -(v(jp) - v(jn))/(v(outp) - v(outn))
-alter veinjp ac = 0
-alter veinjn ac = 0
-alter iinjp ac = 1
-alter iinjn ac = -1
-ac dec 20 1k 10g
-let ti = (i(vampp) - i(vampn))/(i(veinjp) - i(veinjn))
-let loop = (ac5.tv*ti - 1)/(ac5.tv + ti + 2)
-let loop_db = db(loop)
-let loop_phase = 180/pi*cph(loop)
-* op_ok is 2 only with both errors inside their limits, otherwise the gate falls through zero
-let op_ok = (0.01 - $op_cm)/abs(0.01 - $op_cm) + (0.001 - $op_diff)/abs(0.001 - $op_diff)
-let op_gate = (real(frequency) - 2e3)*(op_ok - 1)
-meas ac op_valid_hold when op_gate=0 rise=1
-meas ac dm_gain_hold_db find loop_db at=1e5
-meas ac ugf_hold_hz when loop_db=0
-meas ac phase_hold find loop_phase when loop_db=0
-let pm_hold_deg = 180 + phase_hold + 0*op_valid_hold
-print pm_hold_deg
+    * differential (-1) and common-mode (+1) loops
+    foreach mode -1 1
+      alter veinjp ac = 1
+      alter veinjn ac = $mode
+      ac dec 20 1k 10g
+      let tv = -(v(jp) + $mode*v(jn))/(v(outp) + $mode*v(outn))
+      set tv_vector = "{$curplot}.tv"
+      alter veinjp ac = 0
+      alter veinjn ac = 0
+      alter iinjp ac = 1
+      alter iinjn ac = $mode
+      ac dec 20 1k 10g
+      alter iinjp ac = 0
+      alter iinjn ac = 0
+      let ti = (i(vampp) + $mode*i(vampn))/(i(veinjp) + $mode*i(veinjn))
+      let loop = ($tv_vector*ti - 1)/($tv_vector + ti + 2)
+      let loop_db = db(loop)
+      let loop_phase = 180/pi*cph(loop)
 
-alter iinjp ac = 0
-alter iinjn ac = 0
-alter veinjp ac = 1
-alter veinjn ac = 1
-ac dec 20 1k 10g
-let tv = -(v(jp) + v(jn))/(v(outp) + v(outn))
-alter veinjp ac = 0
-alter veinjn ac = 0
-alter iinjp ac = 1
-alter iinjn ac = 1
-ac dec 20 1k 10g
-let ti = (i(vampp) + i(vampn))/(i(veinjp) + i(veinjn))
-let loop = (ac7.tv*ti - 1)/(ac7.tv + ti + 2)
-let loop_db = db(loop)
-let loop_phase = 180/pi*cph(loop)
-meas ac cm_gain_hold_db find loop_db at=1e5
-meas ac cm_ugf_hold_hz when loop_db=0
-meas ac cm_phase_hold find loop_phase when loop_db=0
-let pm_cm_hold_deg = 180 + cm_phase_hold + 0*ac6.op_valid_hold
-print pm_cm_hold_deg
+      * op_ok is 2 only with both errors inside their limits, otherwise the gate falls through zero
+      let op_ok = (0.01 - $op_cm)/abs(0.01 - $op_cm) + (0.001 - $op_diff)/abs(0.001 - $op_diff)
+      let op_gate = (real(frequency) - 2e3)*(op_ok - 1)
+      meas ac op_valid when op_gate=0 rise=1
+      meas ac gain_db find loop_db at=1e5
+      meas ac ugf_hz when loop_db=0
+      meas ac crossing_phase find loop_phase when loop_db=0
+      let pm_deg = 180 + crossing_phase + 0*op_valid
+      echo input $leg phase $phase mode $mode
+      print pm_deg gain_db ugf_hz
 
+      * keep the least margin of this loop
+      if $mode < 0
+        if $tracking
+          if pm_deg < $pm_sample_least
+            set pm_sample_least = "$&pm_deg"
+          end
+        else
+          if pm_deg < $pm_hold_least
+            set pm_hold_least = "$&pm_deg"
+          end
+        end
+      else
+        if $tracking
+          if pm_deg < $pm_cm_sample_least
+            set pm_cm_sample_least = "$&pm_deg"
+          end
+        else
+          if pm_deg < $pm_cm_hold_least
+            set pm_cm_hold_least = "$&pm_deg"
+          end
+        end
+      end
+    end
+  end
+end
+
+let pm_sample_deg = $pm_sample_least
+let pm_hold_deg = $pm_hold_least
+let pm_cm_sample_deg = $pm_cm_sample_least
+let pm_cm_hold_deg = $pm_cm_hold_least
+print pm_sample_deg pm_hold_deg pm_cm_sample_deg pm_cm_hold_deg
 .endc
 .end

@@ -1,9 +1,11 @@
-neesa transfer: nine dc levels from -0.6 to +0.6 V at 20 MS/s
+neesa transfer: nine dc levels from -0.6 to +0.6 V at 20 MS/s, alternating in sign
 .include benches/fixture.spice
 
 * level k is applied at 50k - 20 ns, inside the hold before its tracking phase
-vsigp sigp vcm pwl(0 0 580n 0 581n -0.3 630n -0.3 631n -0.225 680n -0.225 681n -0.15 730n -0.15 731n -0.075 780n -0.075 781n 0 830n 0 831n 0.075 880n 0.075 881n 0.15 930n 0.15 931n 0.225 980n 0.225 981n 0.3)
-vsign sign vcm pwl(0 0 580n 0 581n 0.3 630n 0.3 631n 0.225 680n 0.225 681n 0.15 730n 0.15 731n 0.075 780n 0.075 781n 0 830n 0 831n -0.075 880n -0.075 881n -0.15 930n -0.15 931n -0.225 980n -0.225 981n -0.3)
+* the order 0, +0.6, -0.45, +0.3, -0.6, +0.45, -0.15, +0.15, -0.3 alternates in sign, so that the
+* previous sample's share of each held value does not fold into the fitted line
+vsigp sigp vcm pwl(0 0 630n 0 631n 0.3 680n 0.3 681n -0.225 730n -0.225 731n 0.15 780n 0.15 781n -0.3 830n -0.3 831n 0.225 880n 0.225 881n -0.075 930n -0.075 931n 0.075 980n 0.075 981n -0.15)
+vsign sign vcm pwl(0 0 630n 0 631n -0.3 680n -0.3 681n 0.225 730n 0.225 731n -0.15 780n -0.15 781n 0.3 830n 0.3 831n -0.225 880n -0.225 881n 0.075 930n 0.075 931n -0.075 980n -0.075 981n 0.15)
 
 * start at the common mode so the cmfb needs no start-up
 .ic v(outp)=0.9 v(outn)=0.9 v(xdut.xp)=0.9 v(xdut.xn)=0.9 v(xdut.cmc)=0.82

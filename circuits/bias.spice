@@ -1,5 +1,5 @@
 * cascode bias from the 10 uA bench current
-* unit cells: nfet 2.5/1 and pfet 8/1 at 10 uA, shared with the ota
+* unit cells at 10 uA, shared with the ota: pfet 8/1 (folding sources), nfet 5/1 (tail)
 .subckt bias iref vbn vbnc vbp vbpc vbcm vdd vss
 
 * input diode
@@ -12,24 +12,24 @@ xpref prefc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 
 
 * pmos cascode gate
 xpbsink vbpc iref vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=6.6 ps=6.6
-xpbdio vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ weak diode puts vbpc near vdd - 1.45 V
+xpbdio vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1.35 l=1 ad=0.39 as=0.39 pd=3.3 ps=3.3 $ weak diode, folding sources keep 0.12 V over vdsat at slow_cold
 
 * nmos cascode gate, left uncascoded so that the bias has no zero-current state
 xnbsrc vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xnbdio vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.29 as=0.29 pd=2.2 ps=2.2 $ weak diode puts vbnc near 1.15 V
+xnbdio vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak diode puts vbnc near 1.1 V, sinks keep 0.11 V over vdsat at fast_hot
 
 * tail gate, low-voltage cascode so the diode sees the tail's vds
 xtsrc vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xtrefc vbn vbnc tref vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.73 as=0.73 pd=6.6 ps=6.6
-xtref tref vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=6.6 ps=6.6
+xtrefc vbn vbnc tref vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xtref tref vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 
-* full-size half-circuit replica, its sink gate is the nominal cmc
-* a scaled replica would multiply its current mismatch into the output common mode, because the sink
-* current is the small difference of the folding-source and input currents
-xrsrc rfold vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=15 mult=15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xrtailc rfold vbnc rtail vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 m=9 mult=9 ad=0.73 as=0.73 pd=6.6 ps=6.6 $ holds rtail at the tail's vds
-xrtail rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 m=9 mult=9 ad=0.73 as=0.73 pd=6.6 ps=6.6
-xrpc vbcm vbpc rfold vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 m=3 mult=3 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xrnc vbcm vbnc rsink vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=3 mult=3 ad=0.87 as=0.87 pd=7.6 ps=7.6
-xrsnk rsink vbcm vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 m=3 mult=3 ad=1.74 as=1.74 pd=13.2 ps=13.2 $ its threshold mismatch moves the output common mode one for one
+* half-scale replica of one ota half, its sink gate is the nominal cmc
+* the sink current is the difference of the folding-source and input currents, so the replica's
+* current mismatch reaches the output common mode multiplied by 2.25
+xrsrc rfold vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=18 mult=18 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xrtailc rfold vbnc rtail vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=10 mult=10 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ holds rtail at the tail's vds
+xrtail rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=10 mult=10 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xrpc vbcm vbpc rfold vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 m=10 mult=10 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xrnc vbcm vbnc rsink vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=6 mult=6 ad=0.87 as=0.87 pd=7.6 ps=7.6
+xrsnk rsink vbcm vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 m=6 mult=6 ad=1.74 as=1.74 pd=13.2 ps=13.2 $ its threshold mismatch moves the output common mode one for one
 .ends bias

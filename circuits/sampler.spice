@@ -4,19 +4,19 @@
 * 40/80 gives at most 150 ohm at typical and 220 ohm at slow_hot, and 790 ohm near 1.0 V at slow_cold.
 * 150 ohm at slow_cold would take 220/420, which puts 1.3 pF on each output in hold.
 * the plate takes the shared inner strips, because it loads the output in hold
-xinput_p_nmos plate_p f1 inp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xinput_p_pmos plate_p f1b inp vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-xinput_n_nmos plate_n f1 inn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xinput_n_pmos plate_n f1b inn vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xinput_p_nmos plate_p f1 inp vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+xinput_p_pmos plate_p f1b inp vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+xinput_n_nmos plate_n f1 inn vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+xinput_n_pmos plate_n f1b inn vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
 
 * feedback gates
 * 12/24 keeps ron near 1 kohm at slow_cold, so that its pole with the summing node stays far above
 * the tracking loop's crossover. The pfet's feedthrough cancels about half of the nfet's channel charge.
 * xn and xp take the inner strips to keep the summing nodes small
-xfeedback_p_nmos xn f1e outp vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xfeedback_p_pmos xn f1eb outp vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xfeedback_n_nmos xp f1e outn vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xfeedback_n_pmos xp f1eb outn vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xfeedback_p_nmos xn f1e outp vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xfeedback_p_pmos xn f1eb outp vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+xfeedback_n_nmos xp f1e outn vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xfeedback_n_pmos xp f1eb outn vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 
 * flip gates
 * same size as the input gates, because ron sets a pole in the hold loop at the swing ends

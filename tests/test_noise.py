@@ -17,17 +17,24 @@ PFET = "msky130_fd_pr__pfet_01v8"
 SAMPLE_DEVICES = {f"xota.xinp.{PAIR}": 30e-6, f"xota.xinn.{PAIR}": 40e-6}
 HOLD_DEVICES = {f"xota.xinp.{PAIR}": 60e-6, f"xring.xbias.xtsrc.{PFET}": 80e-6}
 
-# entries that must be left out, each large enough to show up in any sum
+# entries that must be left out of both sums, each large enough to show up in any sum
 LEFT_OUT = {
     "onoise_total": 1e-3,
     "inoise_total": 2.0,
     f"inoise_total.m.xota.xinp.{PAIR}": 0.5,
-    f"onoise_total.m.xring.xsampler.xinput_p_nmos.{PAIR}": 1e-3,
-    f"onoise_total.m.xring.xsampler.xfeedback_n_pmos.{PFET}": 1e-3,
     f"onoise_total.m.xring.xclkgen.xf1e_n.{NFET}": 1e-3,
+    f"onoise_total.m.xring.xcmfb.xs3pn.{PAIR}": 1e-3,
     f"onoise_total.m.xswp.{NFET}": 1e-3,
     "onoise_total_rsigp": 1e-3,
     "onoise_total_rsigp_thermal": 1e-3,
+}
+
+# sampler gates: counted in hold, where the flip gates sit inside the loop, and left out of the
+# sampling-phase sum, where their noise is part of 2kT/CS
+SAMPLER = {
+    f"xring.xsampler.xflip_p_nmos.{PAIR}": 70e-6,
+    f"xring.xsampler.xinput_p_nmos.{PAIR}": 1e-3,
+    f"xring.xsampler.xfeedback_n_pmos.{PFET}": 1e-3,
 }
 
 
@@ -67,24 +74,36 @@ def figures(stdout):
     return {name: float(value) for name, value in (line.split(" = ") for line in stdout.splitlines())}
 
 
-def power(tmp_path, text):
+def power(tmp_path, text, paths=noise.SAMPLE_PATHS):
     path = tmp_path / "noise.txt"
     path.write_text(text)
-    return noise.noise_power(noise.read_entries(path))
+    return noise.noise_power(noise.read_entries(path), paths)
 
 
 # known answer
-# sample: sqrt(30^2 + 40^2) = 50 uV, times 1 + 0.5 gives 75 uV
+# sample: sqrt(30^2 + 40^2) = 50 uV
 # hold: sqrt(60^2 + 80^2) = 100 uV
 # kT/C: sqrt(2 * 1.380649e-23 * 358.15 / 1e-12) = 99.446 uV
-# total: sqrt(99.446^2 + 75^2 + 100^2) = 159.733 uV
+# total: sqrt(99.446^2 + 50^2 + 100^2) = 149.632 uV
 
 def test_known_answer(tmp_path):
     terms = noise.run_terms(write_run(tmp_path))
-    assert terms["noise_sample_uv"] == pytest.approx(75.0, abs=1e-6)
+    assert terms["noise_sample_uv"] == pytest.approx(50.0, abs=1e-6)
     assert terms["noise_hold_uv"] == pytest.approx(100.0, abs=1e-6)
     assert terms["noise_ktc_uv"] == pytest.approx(99.446, abs=0.001)
-    assert terms["noise_uv"] == pytest.approx(159.733, abs=0.001)
+    assert terms["noise_uv"] == pytest.approx(149.632, abs=0.001)
+
+
+# the flip gate adds 70 uV to the hold term, and the other sampler gates nothing
+# hold: sqrt(100^2 + 70^2) = 122.066 uV, total sqrt(99.446^2 + 50^2 + 122.066^2) = 165.196 uV
+
+def test_sampler_counts_in_hold_alone(tmp_path):
+    sample = entries_text(SAMPLE_DEVICES, extra={}) + entries_text(SAMPLER, extra={})
+    hold = entries_text({**HOLD_DEVICES, f"xring.xsampler.xflip_p_nmos.{PAIR}": 70e-6})
+    terms = noise.run_terms(write_run(tmp_path, sample=sample, hold=hold))
+    assert terms["noise_sample_uv"] == pytest.approx(50.0, abs=1e-6)
+    assert terms["noise_hold_uv"] == pytest.approx(122.066, abs=0.001)
+    assert terms["noise_uv"] == pytest.approx(165.196, abs=0.001)
 
 
 def test_script_prints_each_term(tmp_path):
@@ -92,14 +111,14 @@ def test_script_prints_each_term(tmp_path):
     assert result.returncode == 0, result.stderr
     printed = figures(result.stdout)
     assert list(printed) == ["noise_uv", "noise_ktc_uv", "noise_sample_uv", "noise_hold_uv"]
-    assert printed["noise_uv"] == pytest.approx(159.733, abs=0.001)
-    assert printed["noise_sample_uv"] == pytest.approx(75.0, abs=0.001)
+    assert printed["noise_uv"] == pytest.approx(149.632, abs=0.001)
+    assert printed["noise_sample_uv"] == pytest.approx(50.0, abs=0.001)
 
 
 def test_terms_from_arguments():
-    terms = noise.noise_terms((50e-6) ** 2, (100e-6) ** 2, cs_pf=2.0, cp_ratio=0.1, temp_c=27)
+    terms = noise.noise_terms((50e-6) ** 2, (100e-6) ** 2, cs_pf=2.0, temp_c=27)
     assert terms["noise_ktc_uv"] == pytest.approx(1e6 * math.sqrt(1.380649e-23 * 300.15 / 1e-12), rel=1e-9)
-    assert terms["noise_sample_uv"] == pytest.approx(55.0, abs=1e-6)
+    assert terms["noise_sample_uv"] == pytest.approx(50.0, abs=1e-6)
     assert terms["noise_hold_uv"] == pytest.approx(100.0, abs=1e-6)
 
 
@@ -113,11 +132,19 @@ def test_order_does_not_matter(tmp_path):
     assert forward == pytest.approx((17e-6) ** 2 + (53e-6) ** 2 + (2e-6) ** 2, rel=1e-9)
 
 
+@pytest.mark.parametrize("paths", [noise.SAMPLE_PATHS, noise.HOLD_PATHS])
 @pytest.mark.parametrize("name", sorted(LEFT_OUT))
-def test_entry_is_left_out(tmp_path, name):
-    alone = power(tmp_path, entries_text(SAMPLE_DEVICES, extra={}))
-    assert power(tmp_path, entries_text(SAMPLE_DEVICES, extra={name: LEFT_OUT[name]})) == alone
+def test_entry_is_left_out(tmp_path, name, paths):
+    alone = power(tmp_path, entries_text(SAMPLE_DEVICES, extra={}), paths)
+    assert power(tmp_path, entries_text(SAMPLE_DEVICES, extra={name: LEFT_OUT[name]}), paths) == alone
     assert alone == pytest.approx((50e-6) ** 2, rel=1e-9)
+
+
+@pytest.mark.parametrize("path", sorted(SAMPLER))
+def test_sampler_gate_left_out_of_sampling_sum(tmp_path, path):
+    alone = power(tmp_path, entries_text(SAMPLE_DEVICES, extra={}))
+    with_gate = power(tmp_path, entries_text({**SAMPLE_DEVICES, path: SAMPLER[path]}, extra={}))
+    assert with_gate == alone
 
 
 def test_sub_generators_are_left_out(tmp_path):
@@ -170,7 +197,7 @@ def test_not_finite_figure(tmp_path):
 
 
 def test_missing_figure(tmp_path):
-    assert_fails(write_run(tmp_path, log="cs_pf = 1.0000000000e+00\n"), "no cp_ratio")
+    assert_fails(write_run(tmp_path, log="cp_ratio = 5.0000000000e-01\n"), "no cs_pf")
 
 
 def test_no_ota_devices(tmp_path):

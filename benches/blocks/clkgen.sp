@@ -15,8 +15,8 @@ rclock clock_source clk 100
 xclkgen clk f1 f1b f1e f1eb f2 f2b f2e vdd vss clkgen
 
 * f1 load
-xf1_input1 vcm f1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xf1_input2 vcm f1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xf1_input1 vcm f1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+xf1_input2 vcm f1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 xf1_cmfb1 vcm f1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xf1_cmfb2 vcm f1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xf1_cmfb3 vcm f1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -24,8 +24,8 @@ xf1_cmfb4 vcm f1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.
 cf1_wire f1 vss 20f $ wire load
 
 * f1b load
-xf1b_input1 vcm f1b vcm vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-xf1b_input2 vcm f1b vcm vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xf1b_input1 vcm f1b vcm vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+xf1b_input2 vcm f1b vcm vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
 xf1b_cmfb1 vcm f1b vcm vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xf1b_cmfb2 vcm f1b vcm vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xf1b_cmfb3 vcm f1b vcm vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -33,11 +33,11 @@ xf1b_cmfb4 vcm f1b vcm vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24
 cf1b_wire f1b vss 20f $ wire load
 
 * f1e and f1eb loads
-xf1e_switch1 vcm f1e vcm vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xf1e_switch2 vcm f1e vcm vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xf1e_switch1 vcm f1e vcm vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xf1e_switch2 vcm f1e vcm vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 cf1e_wire f1e vss 10f $ wire load
-xf1eb_switch1 vcm f1eb vcm vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xf1eb_switch2 vcm f1eb vcm vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xf1eb_switch1 vcm f1eb vcm vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+xf1eb_switch2 vcm f1eb vcm vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 cf1eb_wire f1eb vss 10f $ wire load
 
 * f2 load
@@ -59,8 +59,8 @@ xf2b_cmfb4 vcm f2b vcm vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24
 cf2b_wire f2b vss 20f $ wire load
 
 * next stage switches on f2e
-xf2e_switch1 vcm f2e vcm vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.6 ps=60.6
-xf2e_switch2 vcm f2e vcm vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.6 ps=60.6
+xf2e_switch1 vcm f2e vcm vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=4 ad=8.7 as=10.875 pd=64.64 ps=80.8
+xf2e_switch2 vcm f2e vcm vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=4 ad=8.7 as=10.875 pd=64.64 ps=80.8
 cf2e_wire f2e vss 20f $ wire load
 
 * two lead-in periods, then clk falls at 130 ns and rises at 155 ns
