@@ -42,9 +42,9 @@ rkcn xring.xsampler.plate_n kcn 1e15 noisy=0
 vkcn kcn xp dc 0
 
 * start at the common mode so the cmfb needs no start-up
-.ic v(outp)=0.9 v(outn)=0.9 v(xp)=0.9 v(xn)=0.9 v(cmc)=0.82
+.ic v(outp)=0.9 v(outn)=0.9 v(xp)=0.9 v(xn)=0.9 v(cmc)=0.74
 
 * the frozen operating points need a guess for the signal nodes: without it the hsa-mode op at
 * slow_cold fails to converge and falls back to a transient op in the wrong state; a guess for
 * the bias nodes as well makes the first op fail instead
-.nodeset v(outp)=0.9 v(outn)=0.9 v(xp)=0.9 v(xn)=0.9 v(cmc)=0.82
+.nodeset v(outp)=0.9 v(outn)=0.9 v(xp)=0.9 v(xn)=0.9 v(cmc)=0.74

@@ -6,7 +6,7 @@ vsigp sigp vcm pwl(0 0 580n 0 581n 0.3 630n 0.3 631n -0.3 680n -0.3 681n 0.15 73
 vsign sign vcm pwl(0 0 580n 0 581n -0.3 630n -0.3 631n 0.3 680n 0.3 681n -0.15 730n -0.15 731n 0.15)
 
 * start at the common mode so the cmfb needs no start-up
-.ic v(outp)=0.9 v(outn)=0.9 v(xdut.xp)=0.9 v(xdut.xn)=0.9 v(xdut.cmc)=0.82
+.ic v(outp)=0.9 v(outn)=0.9 v(xdut.xp)=0.9 v(xdut.xn)=0.9 v(xdut.cmc)=0.74
 
 .tran 0.1n 803n
 .save v(vcm) v(f2e) v(outp) v(outn) v(farp) v(farn) v(sigp) v(sign) i(vdd)

@@ -5,7 +5,7 @@ vsigp sigp vcm 0
 vsign sign vcm 0
 
 * start at the common mode so the cmfb needs no start-up
-.ic v(outp)=0.9 v(outn)=0.9 v(xdut.xp)=0.9 v(xdut.xn)=0.9 v(xdut.cmc)=0.82
+.ic v(outp)=0.9 v(outn)=0.9 v(xdut.xp)=0.9 v(xdut.xn)=0.9 v(xdut.cmc)=0.74
 
 .tran 0.1n 700n
 .save v(vcm) v(outp) v(outn)

@@ -6,7 +6,7 @@ vsigp sigp vcm sin(0 0.3 2.1875meg 0 0 10)
 vsign sign vcm sin(0 -0.3 2.1875meg 0 0 10)
 
 * start at the common mode so the cmfb needs no start-up
-.ic v(outp)=0.9 v(outn)=0.9 v(xdut.xp)=0.9 v(xdut.xn)=0.9 v(xdut.cmc)=0.82
+.ic v(outp)=0.9 v(outn)=0.9 v(xdut.xp)=0.9 v(xdut.xn)=0.9 v(xdut.cmc)=0.74
 
 .tran 0.1n 3800n
 .save v(vcm) v(outp) v(outn)

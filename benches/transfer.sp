@@ -8,7 +8,7 @@ vsigp sigp vcm pwl(0 0 630n 0 631n 0.3 680n 0.3 681n -0.225 730n -0.225 731n 0.1
 vsign sign vcm pwl(0 0 630n 0 631n -0.3 680n -0.3 681n 0.225 730n 0.225 731n -0.15 780n -0.15 781n 0.3 830n 0.3 831n -0.225 880n -0.225 881n 0.075 930n 0.075 931n -0.075 980n -0.075 981n 0.15)
 
 * start at the common mode so the cmfb needs no start-up
-.ic v(outp)=0.9 v(outn)=0.9 v(xdut.xp)=0.9 v(xdut.xn)=0.9 v(xdut.cmc)=0.82
+.ic v(outp)=0.9 v(outn)=0.9 v(xdut.xp)=0.9 v(xdut.xn)=0.9 v(xdut.cmc)=0.74
 
 .tran 0.1n 1050n
 .save v(vcm) v(outp) v(outn) v(sigp) v(sign)
