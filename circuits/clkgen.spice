@@ -19,18 +19,18 @@ xphase2_clock_p phase2_stack clock_buffer vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=
 xphase2_feedback_p phase2 f1 phase2_stack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ latest input, nearest the output
 
 * f1e and f1eb, ahead of the f1 delay
-xearly1_bar_n early1_bar phase1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout of two into the driver
-xearly1_bar_p early1_bar phase1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice n for even edges
-xf1e_n f1e early1_bar vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 60 fF of gates and wire, sharp sampling edge
-xf1e_p f1e early1_bar vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice n for even edges
-xearly1_pass_n early1_pass vdd phase1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always-on gate, matches the early1_bar delay
-xearly1_pass_p early1_pass vss phase1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ always-on gate, matches the early1_bar delay
-xf1eb_n f1eb early1_pass vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 80 fF of gates and wire, wider than f1e to keep the pair in step
-xf1eb_p f1eb early1_pass vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twice n for even edges
+xearly1_bar_n early1_bar phase1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fanout of two into the driver
+xearly1_bar_p early1_bar phase1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice n for even edges
+xf1e_n f1e early1_bar vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.12 pF of gates and wire, sharp sampling edge
+xf1e_p f1e early1_bar vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice n for even edges
+xearly1_pass_n early1_pass vdd phase1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ always-on gate, matches the early1_bar delay
+xearly1_pass_p early1_pass vss phase1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ always-on gate, matches the early1_bar delay
+xf1eb_n f1eb early1_pass vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.16 pF of gates and wire, wider than f1e to keep the pair in step
+xf1eb_p f1eb early1_pass vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice n for even edges
 
 * f1 delay
-xdelay1_n delay1 phase1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the f1e lead over f1
-xdelay1_p delay1 phase1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1.1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice n for even edges
+xdelay1_n delay1 phase1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the f1e lead over f1
+xdelay1_p delay1 phase1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice n for even edges
 xlate1_n late1 delay1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sharpens the slow delay1 edge
 xlate1_p late1 delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice n for even edges
 

@@ -1,14 +1,9 @@
-clkgen block testbench
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../circuits/clkgen.spice
-
-* no .temp here, so a plain run is at 27 C and a corner run sets its own
-.param vdd=1.8
+clkgen timing: phase order, gaps, hold window and complement skew with the sampler's gate loads
 
 * supplies and clock
 vsupply vdd 0 {vdd}
 vground vss 0 0
-vcm vcm 0 0.9
+vcm vcm 0 {vcm}
 vclock clock_source 0 pulse(0 {vdd} 5n 0.2n 0.2n 24.8n 50n)
 rclock clock_source clk 100
 
@@ -17,45 +12,45 @@ xclkgen clk f1 f1b f1e f1eb f2 f2b f2e vdd vss clkgen
 * f1 load
 xf1_input1 vcm f1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 xf1_input2 vcm f1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
-xf1_cmfb1 vcm f1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xf1_cmfb2 vcm f1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xf1_cmfb3 vcm f1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xf1_cmfb4 vcm f1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xf1_cmfb1 vcm f1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xf1_cmfb2 vcm f1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xf1_cmfb3 vcm f1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xf1_cmfb4 vcm f1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 cf1_wire f1 vss 20f $ wire load
 
 * f1b load
 xf1b_input1 vcm f1b vcm vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
 xf1b_input2 vcm f1b vcm vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
-xf1b_cmfb1 vcm f1b vcm vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xf1b_cmfb2 vcm f1b vcm vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xf1b_cmfb3 vcm f1b vcm vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xf1b_cmfb4 vcm f1b vcm vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xf1b_cmfb1 vcm f1b vcm vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xf1b_cmfb2 vcm f1b vcm vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xf1b_cmfb3 vcm f1b vcm vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xf1b_cmfb4 vcm f1b vcm vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 cf1b_wire f1b vss 20f $ wire load
 
 * f1e and f1eb loads
-xf1e_switch1 vcm f1e vcm vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xf1e_switch2 vcm f1e vcm vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xf1e_switch1 vcm f1e vcm vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+xf1e_switch2 vcm f1e vcm vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 cf1e_wire f1e vss 10f $ wire load
-xf1eb_switch1 vcm f1eb vcm vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xf1eb_switch2 vcm f1eb vcm vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+xf1eb_switch1 vcm f1eb vcm vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=100.64 ps=115.42
+xf1eb_switch2 vcm f1eb vcm vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=100.64 ps=115.42
 cf1eb_wire f1eb vss 10f $ wire load
 
 * f2 load
 xf2_flip1 vcm f2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xf2_flip2 vcm f2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xf2_cmfb1 vcm f2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xf2_cmfb2 vcm f2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xf2_cmfb3 vcm f2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xf2_cmfb4 vcm f2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xf2_cmfb1 vcm f2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xf2_cmfb2 vcm f2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xf2_cmfb3 vcm f2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xf2_cmfb4 vcm f2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 cf2_wire f2 vss 20f $ wire load
 
 * f2b load
 xf2b_flip1 vcm f2b vcm vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 xf2b_flip2 vcm f2b vcm vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-xf2b_cmfb1 vcm f2b vcm vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xf2b_cmfb2 vcm f2b vcm vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xf2b_cmfb3 vcm f2b vcm vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xf2b_cmfb4 vcm f2b vcm vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xf2b_cmfb1 vcm f2b vcm vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xf2b_cmfb2 vcm f2b vcm vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xf2b_cmfb3 vcm f2b vcm vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xf2b_cmfb4 vcm f2b vcm vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 cf2b_wire f2b vss 20f $ wire load
 
 * next stage switches on f2e
@@ -132,9 +127,5 @@ cf2e_wire f2e vss 20f $ wire load
 * supply current over two whole periods, load gates included
 .meas tran supply_avg avg i(vsupply) from=80n to=180n
 .meas tran idd_ma param='-supply_avg*1e3'
-
-.control
-set num_threads=1
-.endc
 
 .end
