@@ -19,6 +19,15 @@ xfeedback_p_pmos xn f1eb outp vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=16 ad=1
 xfeedback_n_nmos xp f1e outn vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 xfeedback_n_pmos xp f1eb outn vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=100.64 ps=115.42
 
+* cancelling switches, always off
+* each copies its half's feedback gate between the summing node and the opposite output. The feedback
+* gate's strips couple outp to xn by 27 fF with no charge at the sampling instant, which cost 2.6 %
+* of gain on the extraction; the copy's equal coupling to outn cancels it differentially
+xcancel_p_nmos xn vss outn vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+xcancel_p_pmos xn vdd outn vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=100.64 ps=115.42
+xcancel_n_nmos xp vss outp vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+xcancel_n_pmos xp vdd outp vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=100.64 ps=115.42
+
 * flip gates
 * same size as the input gates, because ron sets a pole in the hold loop at the swing ends
 * the outputs take the inner strips, because they load the amplifier in both phases

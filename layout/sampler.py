@@ -87,24 +87,8 @@ for row in range(6):
             _, region = unit_plates(column, row, (left, bottom, right, top))
             dummies.append(region)
 
-# top plate cuts, one line a unit
-top_vias(units["r1c1"])
-top_vias(units["r1c2"])
-top_vias(units["r1c3"])
-top_vias(units["r1c4"])
-top_vias(units["r2c1"])
-top_vias(units["r2c2"])
-top_vias(units["r2c3"])
-top_vias(units["r2c4"])
-top_vias(units["r3c1"])
-top_vias(units["r3c2"])
-top_vias(units["r3c3"])
-top_vias(units["r3c4"])
-top_vias(units["r4c1"])
-top_vias(units["r4c2"])
-top_vias(units["r4c3"])
-top_vias(units["r4c4"])
-for region in dummies:
+# top plate cuts
+for region in list(units.values()) + dummies:
     top_vias(region)
 
 
@@ -277,17 +261,18 @@ switches = {
     "input": (AXIS + 1.0, 20, 5.0),
     "flip": (AXIS + 11.29, 8, 5.0),
     "feedback": (AXIS + 16.3, 8, 6.0),
+    "cancel": (AXIS + 21.0, 8, 6.0),
 }
-gates = {"input": ("f1", "f1b"), "flip": ("f2", "f2b"), "feedback": ("f1e", "f1eb")}
-# nets of the source and drain strips
-strips = {"input": ("in", "plate"), "flip": ("plate", "out"), "feedback": ("out", "x")}
-track_of = {"in": "a", "out": "a", "plate": "b", "x": "b"}
-rows = {"n": {"a": N_ROW + 1.1, "b": N_ROW + 3.7},
-        "p_low": {"a": P_LOW_TOP - 4.0, "b": P_LOW_TOP - 1.5},
-        "p_high": {"a": P_HIGH_ROW + 1.1, "b": P_HIGH_ROW + 3.7}}
+gates = {"input": ("f1", "f1b"), "flip": ("f2", "f2b"), "feedback": ("f1e", "f1eb"), "cancel": ("vss", "vdd")}
+# nets of the source and drain strips, "other" being the opposite half's output
+strips = {"input": ("in", "plate"), "flip": ("plate", "out"), "feedback": ("out", "x"), "cancel": ("other", "x")}
+track_of = {"in": "a", "out": "a", "plate": "b", "x": "b", "other": "c"}
+rows = {"n": {"a": N_ROW + 1.1, "b": N_ROW + 3.7, "c": N_ROW + 5.2},
+        "p_low": {"a": P_LOW_TOP - 4.0, "b": P_LOW_TOP - 1.5, "c": P_LOW_TOP - 5.3},
+        "p_high": {"a": P_HIGH_ROW + 1.1, "b": P_HIGH_ROW + 3.7, "c": P_HIGH_ROW + 5.2}}
 gate_tracks = {"f1": 1.3, "f2": 1.9, "f1e": 2.5, "f1b": 18.4, "f2b": 19.0, "f1eb": 19.6}
-names = {"p": {"in": "inp", "plate": "plate_p", "out": "outp", "x": "xn"},
-         "n": {"in": "inn", "plate": "plate_n", "out": "outn", "x": "xp"}}
+names = {"p": {"in": "inp", "plate": "plate_p", "out": "outp", "x": "xn", "other": "outn"},
+         "n": {"in": "inn", "plate": "plate_n", "out": "outn", "x": "xp", "other": "outp"}}
 
 
 def length(fingers):
@@ -325,8 +310,16 @@ def place(half, name, row):
         left, right = spans[half].get(key, (x, x + size))
         spans[half][key] = (min(left, x), max(right, x + size))
 
-    # gate pad down or up to its track
+    # cancelling switches stay off, gates strapped past their outer end to the tap
     pad = fet["gate"]
+    if gate in ("vss", "vdd"):
+        strap = x + size + 0.4 if half == "p" else x - 0.4
+        tap_y = 0.5 if gate == "vss" else TAP_HIGH + 0.34
+        dev.box(cell, "met1", min(pad.left, strap - 0.13), pad.bottom, max(pad.right, strap + 0.13), pad.top)
+        dev.box(cell, "met1", strap - 0.13, min(pad.bottom, tap_y), strap + 0.13, max(pad.top, tap_y))
+        return
+
+    # gate pad down or up to its track
     cx = pad.center().x
     y = gate_tracks[gate] + TRACK / 2
     dev.box(cell, "met1", cx - 0.13, min(pad.bottom, y - 0.16), cx + 0.13, max(pad.top, y + 0.16))
@@ -352,10 +345,12 @@ for net, bottom in gate_tracks.items():
                                max(gate_reach[net]) + 0.25, bottom + TRACK)
 
 # met3 columns joining the rows, x on the p side
-columns = {"in": AXIS + 3.0, "plate": AXIS + 10.69, "out": AXIS + 15.7, "x": AXIS + 17.325}
+columns = {"in": AXIS + 3.0, "plate": AXIS + 10.69, "out": AXIS + 15.7, "x": AXIS + 17.325, "other": AXIS + 22.9}
 column_shapes = {}
 for half in ("p", "n"):
     for net, x in columns.items():
+        if net == "other":
+            continue
         if half == "n":
             x = mirror(x)
         ys = [rows[row][track_of[net]] for row in rows]
@@ -373,8 +368,20 @@ for half in ("p", "n"):
             horizontal("met4", side_high if half == "p" else side_low, x, TOP_JOG)
             dev.via_stack(cell, x, TOP_JOG, "met3", "met4")
 
+# cancelling switches reach the opposite output on met4 across the switch block
+for half, y in (("p", 9.4), ("n", 10.4)):
+    start = columns["other"] if half == "p" else mirror(columns["other"])
+    end = mirror(columns["out"]) if half == "p" else columns["out"]
+    ys = [rows[row]["c"] for row in rows]
+    vertical("met3", start, min(ys), max(ys), 0.2)
+    for track_y in ys:
+        via2(start, track_y)
+    for x in (start, end):
+        dev.via_stack(cell, x, y, "met3", "met4")
+    horizontal("met4", start, end, y)
+
 # wells and taps
-device_right = switches["feedback"][0] + length(switches["feedback"][1])
+device_right = switches["cancel"][0] + length(switches["cancel"][1]) + 0.6
 device_left = mirror(device_right)
 vss = dev.tap(cell, "p", 0.4, 0.5, SIDE - 0.8)
 vdd = dev.tap(cell, "n", device_left - 2.0, TAP_LOW, device_right - device_left + 4.0)
