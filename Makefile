@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 
-.PHONY: all test pytest signoff layout function budget blocks pending clean
+.PHONY: all test pytest signoff layout function budget blocks crossings pending clean
 
 all: test
 
@@ -32,6 +32,13 @@ layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.py layout/devices.py
 	mkdir -p build/gds
 	$(PYTHON) layout/$*.py $@
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSINGS := slow_cold,slow_cold_high_supply,fast_hot_low_supply,slow_low_passives,fast_high_passives
+
+crossings: layout
+	signoff sim crossings/crossings.toml ota cmfb sampler_cap clkgen function --corner $(CROSSINGS) --out build/crossings/blocks
+	signoff sim crossings/crossings.toml ota_headroom --schematic --corner slow_cold,fast_hot --out build/crossings/headroom
 
 pending:
 	@cat signoff/pending

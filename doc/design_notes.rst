@@ -2,9 +2,10 @@ Design notes
 ============
 
 Each entry is a failure met while the blocks were brought up, with its cause and its fix.
-Figures are from schematic simulations at the corner named, made with
-``signoff sim signoff/neesa.toml BENCH --corner CORNER`` for the bench named, or with the block
-benches under benches/blocks in plain ngspice where a block is named alone.
+Figures come from ``signoff sim signoff/neesa.toml BENCH --corner CORNER`` for the bench named, at
+the corner named, or from the block benches under benches/blocks in plain ngspice where a block is
+named alone. Each figure says whether the schematic or the extraction of the drawn cells was
+simulated. Until the OTA, CMFB and sampler were drawn every figure is from the schematic.
 
 Subcircuit parameters collided with the PDK
 -------------------------------------------
@@ -102,3 +103,154 @@ output. The bench now takes that term at xn and xp, which gives 178 uV and 280 u
 A feedback factor measured with voltage injection also overstated Cp by about 3.4 times,
 because the injected voltage moved the OTA output away from outp and the input pair's
 gate-drain overlap then loaded the summing node. Current injection keeps the two together.
+
+Benches that judged too little
+------------------------------
+Four benches were changed so that they judge what the next stage and the noise really see. The
+figures below are from the first circuit (every block as it was before the changes in the
+following entries), on the schematic, before and after each bench change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Change
+     - Before
+     - After
+   * - function, slow_cold
+     - held_error_mv is the worse of the output at the end of the hold and the value the load
+       took as f2e fell
+     - 2.03 mV
+     - 4.48 mV
+   * - transfer, slow_cold
+     - the nine levels alternate in sign, so the previous sample's error does not fold into the
+       fitted line
+     - 0.144 % and 0.16 mV
+     - 0.200 % and 0.32 mV
+   * - stability, slow_cold
+     - margins at inputs of 0 and +-0.6 V, least printed
+     - 76.0 and 83.7 degrees at zero input (sampling and hold)
+     - 67.0 and 83.7 degrees
+   * - noise, slow_hot
+     - the F1 term is the charge that F1e freezes, v(plate, x) less Cp/CS times v(x), and the
+       flip gates count in the F2 sum
+     - 283 uV (93, 165 and 210 uV)
+     - 284 uV (93, 144 and 227 uV)
+
+The sampling-phase margin is lowest at +-0.6 V, where the input gates' resistance is lowest and
+the sampling capacitor's pole behind the F1e gate moves toward the crossover.
+
+Slewing the next stage's load
+-----------------------------
+At slow_cold the value the next stage took was 4.48 mV off, because the OTA's 60 uA output branch
+slewed the 0.5 pF load for most of the hold. The tail went to 400 uA (40 units of 5/1), the
+folding sources to 360 uA and the output branch to 160 uA, which took the slow_cold figure to
+2.37 mV on the schematic at 0.96 mA. Probing the hold showed that the rest came from the next
+stage's own far plate: its 30 um nfet_01v8 switch sits at vcm, where it is barely on at slow_cold,
+and the far plate was still 1.6 mV from vcm 14 ns into the hold. The testbench's next stage now
+has a 60 um switch, which is what a stage with a 0.5 pF sampling capacitor needs to settle in its
+own hold, and the figure fell to 0.55 mV.
+
+Two targets for the hold are not met after two recorded attempts. With the 160 uA branch alone
+(schematic, 30 um next-stage switch) slewing ended 3.3 ns after F2 rose and the held value was
+5.4 mV from final 14 ns into the hold at slow_cold. With the 60 um next-stage switch and the
+output capacitors of the noise entry below (extraction, slow_cold) slewing ends about 5 ns after F2
+rises, against 3 ns, and the held value is 0.38 mV from final 14 ns into the hold, against
+0.1 mV, and within 0.1 mV after 17 ns. A 200 uA branch is the next attempt. It would put the
+supply current near 1.3 mA for targets that serve a figure already within 0.9 mV at every corner.
+Both targets stand in signoff/pending with these figures.
+
+OTA headroom at 1.7 V
+---------------------
+With the larger currents the pmos cascode kept only 63 mV of vds - vdsat with its output at 1.2 V
+at slow_cold, and the sinks 87 mV at fast_hot. The cascodes were widened to 20 units of 8/0.35
+(vdsat 0.11 V), the vbpc diode to 1.35 um so that the folding sources and cascodes share the
+0.5 V at the top, and the vbnc diode shortened to 1.25 um so that the sinks keep more of the bottom.
+benches/ota_headroom.sp holds the outputs at 0.6 and 1.2 V (both polarities), with cmc at vbcm, and
+prints vds - vdsat of every device. It runs on the schematic, because it reads device operating
+points, with ``make crossings`` (headroom step). Least margins in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - slow_cold
+     - fast_hot
+   * - tail
+     - 118
+     - 169
+   * - folding source
+     - 118
+     - 154
+   * - pmos cascode, output at 1.2 V
+     - 102
+     - 220
+   * - nmos cascode, output at 0.6 V
+     - 186
+     - 144
+   * - sink
+     - 140
+     - 113
+   * - input pair
+     - 1096
+     - 1130
+
+The least margin is 101.5 mV at slow_cold and 106.6 mV at fast_hot. The folding source and the
+pmos cascode share the top 0.5 V with about 15 mV to spare at slow_cold, so vbpc must track the
+process, which the diode does.
+
+Tracking linearity at the slow corners
+--------------------------------------
+The sfdr bench gave 54.4 dB at slow_cold with the 40/80 input gates. At 80/160 it gave 59.8 dB,
+and at 100/200 61.4 dB at slow_cold and 71.4 dB at slow_hot (schematic). The plan's 150 ohm gate
+budget is not met near 1.0 V at slow_cold, where the pfet_01v8 is off, and it is no longer a
+target: the project's sfdr_slow row holds the sfdr bench to the specification's stretch figure of
+55 dB at slow_cold and slow_hot instead. The wider gates load the clock generator, whose F1 and F1b
+drivers were widened 2.5 times.
+
+Noise rose with the OTA current
+-------------------------------
+The larger OTA raised the estimate at slow_hot from 284 to 332 uV on the schematic, because its
+noise factor rose from 2.2 to 2.4, the larger pair lowered the feedback factor from 0.93 to 0.89,
+and the faster hold loop peaked. Noise does not fall with current, but it does fall with the load
+capacitance, so the OTA now carries 0.6 pF of MIM on each output (four 150 fF units). That brought
+the estimate to 243 uV at slow_hot and the hold-phase margin to 74 degrees (schematic).
+
+Sampling-phase margin fell on the extracted OTA
+-----------------------------------------------
+With the OTA drawn, the sampling-phase margin at slow_cold fell from 64.4 to 53.3 degrees at
++-0.6 V, because the fold nodes carry about 92 fF of wiring each. More output capacitance did not
+help (0.3 pF more gave 54.3 degrees), because the limit is the pole of the sampling capacitor
+behind the F1e gate. The F1e gates went from 24/48 to 48/96, which gave 64.0 degrees with the
+extracted OTA and the sampler schematic. The F1e drivers in the clock generator were doubled, and
+the F1 delay inverter shortened from L = 1.1 to 0.8 um, because the heavier F1 edges had pushed
+the F2-to-F1 gap to 1.52 ns at slow_hot against 1.5 ns. It is 1.35 ns now.
+
+Gain lost to the feedback gates' strips
+---------------------------------------
+With the sampler drawn the held error at typical jumped to 15.4 mV and the gain error to 2.9 %
+(extraction). The source and drain strips of each F1e gate couple its output to its summing node
+by 27 fF (outp to xn). That capacitance holds no charge at the sampling instant, because F1e
+shorts it, and in hold it joins the 1 pF feedback capacitor, so the gain falls by about
+C/CS = 2.6 %. The sampler's own bench could not see it, because it measures in the tracking
+configuration. An always-off copy of each F1e gate now sits between the summing node and the
+opposite output, and its equal coupling (26.3 fF against 26.8 fF) cancels the error
+differentially. A test with ideal 26.7 fF capacitors in the extracted netlist gave 0.056 %, and
+the drawn copies give 0.10 % at slow_cold.
+
+CMFB switches did not settle at slow_cold
+-----------------------------------------
+The CMFB's own bench, with the outputs driven 50 mV above vcm and their difference toggling by
++-0.3 V, gave -18.2 mV of common-mode error at slow_cold on the extraction (-16.2 mV on the
+schematic). At 1.7 V and 0 C the 0.42 um nfet_01v8_lvt and 0.84 um pfet_01v8 switches barely
+conduct near 0.8 to 0.95 V, and their 23 ns time constant on 150 fF never settles in a 24 ns
+phase. The switches are now twice as wide, and the row passes at -2.7, -6.2 and -3.1 mV
+(typical, slow_cold, fast_hot, extraction).
+
+Common-mode start value after the bias change
+---------------------------------------------
+The new bias puts the nominal cmc near 0.74 V instead of 0.82 V. Started from the old value, the
+frozen-clock benches, which run only seven clocked periods, still had the output common mode
+127 mV low in tracking at typical when they froze the clock, and the noise bench linearised the
+OTA there. Every bench now starts cmc at 0.74 V. The startup bench, which starts from 0 V with no
+start values, still settles within its lead-in at every corner.

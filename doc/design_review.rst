@@ -1,9 +1,10 @@
 Design review
 =============
 
-The architecture was reviewed before design work by reviewers who had no part in it. Each
-finding below was worked through with a concrete failing case. The table keeps the case, its
-severity, the fix that went into the plan, and the bench or run that now covers it.
+The architecture was reviewed before design work by reviewers who had no part in it (R1 to R9),
+and the first circuit was reviewed on the schematic from ngspice runs at the corners named
+(C1 to C6). Each finding was worked through with a concrete failing case. The table keeps the
+case, its severity, the fix, and the bench or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -39,7 +40,8 @@ severity, the fix that went into the plan, and the bench or run that now covers 
      - high
      - Each drawn cell gets a configuration of kind analog of its own, and its layout key in
        signoff/neesa.toml.
-     - Not built yet. The drawn views and their configurations stand in signoff/pending.
+     - drc and lvs of signoff/ota.toml, signoff/cmfb.toml and signoff/sampler.toml, and the
+       sampler_missing_via fault, which lvs of signoff/sampler.toml catches.
    * - R4
      - A fault patched into a schematic does not reach an extracted netlist, and two planned
        faults aimed at rows that cannot see them.
@@ -47,8 +49,10 @@ severity, the fix that went into the plan, and the bench or run that now covers 
      - A fault in a drawn block patches its schematic and its layout script. The F1e fault aims
        at function_typical, the p-channel fault at model_sndr, the OTA bias slip at gain_error
        or inl.
-     - The f1e_late fault in signoff/neesa.toml. The other three faults stand in
-       signoff/pending until their parts exist.
+     - The f1e_late and ota_cascode_bias faults in signoff/neesa.toml (the second patches
+       circuits/ota.spice and layout/ota.py and rebuilds the GDS, and spec:gain_error catches
+       it on the extraction) and sampler_missing_via in signoff/sampler.toml. The p-channel
+       fault stands in signoff/pending until the model exists.
    * - R5
      - The CI time budget did not add up, and faults aimed at offset would run 90 samples.
      - high
@@ -81,3 +85,44 @@ severity, the fix that went into the plan, and the bench or run that now covers 
      - The clock generator makes F2e, which falls at least 0.2 ns before F2, and the next
        stage's switch is on f2e.
      - benches/blocks/clkgen.sp (F2e lead) and the load_error_mv figure of the function bench.
+   * - C1
+     - At slow_cold the function row read the output 0.1 ns before the end of the hold. The load
+       capacitor took the value with 4.48 mV of error, because the OTA slewed the next stage's
+       0.5 pF for most of the hold.
+     - high
+     - held_error_mv is the worse of the two readings. The output branch went from 60 to
+       160 uA, and the testbench's next stage has a switch that settles in its own hold.
+     - function and function_typical. The slewing and 14 ns settling targets stand in
+       signoff/pending with their best figures.
+   * - C2
+     - The sfdr bench gave 54.4 dB at slow_cold, where the input gates' resistance peaks near
+       1 V, and no row saw it.
+     - medium-high
+     - Input gates of 100/200, which give 61.4 dB at slow_cold on the schematic.
+     - The project's sfdr_slow row at slow_cold and slow_hot, and ``make crossings``.
+   * - C3
+     - The rising staircase of the transfer bench folded the previous sample's error into the
+       fitted line.
+     - medium
+     - The nine levels alternate in sign.
+     - gain_error and inl. The model's previous-sample term is not built yet.
+   * - C4
+     - Phase margin was measured at zero input only. The sampling-phase margin is lowest at
+       +-0.6 V.
+     - medium
+     - The stability bench measures at 0 and +-0.6 V and prints the least margin. The F1e gates
+       were doubled when the extracted OTA cost 11 degrees there.
+     - phase_margin_sample, phase_margin_hold and the common-mode rows.
+   * - C5
+     - The pmos cascode kept 56 mV of vds - vdsat at 1.21 V out at slow_cold.
+     - medium
+     - Wider cascodes and a re-sized vbpc diode. Every OTA device keeps at least 100 mV at
+       slow_cold and fast_hot.
+     - benches/ota_headroom.sp, run by ``make crossings`` and recorded in the design notes.
+   * - C6
+     - The noise estimate read the summing node for the F1 term and left the flip gates out of
+       the F2 sum.
+     - medium
+     - The F1 term is the charge that F1e freezes, the flip gates count in hold, and 0.6 pF on
+       each OTA output brings the estimate to 243 uV at slow_hot on the schematic.
+     - noise, with its printed terms.

@@ -1,0 +1,66 @@
+Layout
+======
+
+The OTA, the CMFB and the sampler are drawn, each by a short klayout.db script in layout/ that
+places its devices from layers with the helpers of layout/devices.py and wires them at explicit
+coordinates. ``make layout`` writes build/gds/CELL.gds. Each cell has a configuration of its own
+in signoff/ (kind analog) that runs Magic's and KLayout's DRC, netgen LVS against the cell's
+schematic and one bench on the cell alone, and signoff/neesa.toml simulates the Magic extraction
+of every drawn cell in every locked row. The clock generator and the bias block stay schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Floorplan and matching
+     - Own row
+   * - ota
+     - 50.0 by 92.1
+     - Folding sources in two rows of 36 fingers each, interdigitated ABAB and BABA with end
+       dummies; pmos cascodes either side of the axis; input pair ABBAABBA in two-finger units
+       with dummies on their own diffusion; tail in two rows of 20 fingers; nmos cascodes mirrored
+       about the axis; sinks interdigitated like the sources; the eight output capacitor units as
+       a 2 by 4 block on one vss plate, outp on the left and outn on the right
+     - dc_gain, at least 60 dB
+   * - cmfb
+     - 38.8 by 21.4
+     - The four capacitors in a row in mirror order (sense_p, refresh_p, refresh_n, sense_n),
+       the eight transmission gates below them, nfet row at the bottom and pfet row above it
+     - cm_error, within +-10 mV
+   * - sampler
+     - 55.7 by 86.3
+     - The 4 by 4 capacitor array common-centroid as in the schematic's map inside a ring of 20
+       dummy units on vss, top plates on met4 in the gaps, bottom plates on met2 and met1; the
+       switches below, the p half on the right and the n half mirrored, with the always-off
+       cancelling switches outermost
+     - cs_mismatch, within +-5 fF
+
+Every port is labelled on metal in the top cell, and so are plate_p and plate_n in the sampler,
+which benches probe.
+
+Rules that shaped the drawing
+-----------------------------
+
+These are in addition to the rules that the kit's drawing notes list.
+
+- met3 and met4 need 0.24 um2, so a single via2 or via3 landing needs a 0.5 um pad.
+- KLayout's deck flags met2, met3 and met4 shapes that touch no via, MIM plates included.
+- Magic keeps via2 0.1 um from capm (capm.8), so no via2 sits under a unit, and it wants 1.34 um
+  from capm to any other met3 (capm.11), which sets the sampler's 1.78 um ring gap.
+- lvtn devices and plain devices are kept 0.36 um apart (lvtn.3a).
+- A poly contact is kept 0.235 um from p-diffusion, and diffusion extends 0.25 um past a gate.
+- Two rows that share one gate bar need 1.5 um between their diffusions.
+- Small gaps between n-diffusions leave nsdm slivers (nsdm.1, 0.38 um), so the OTA's pair and its
+  dummies sit under one implant box.
+- A MIM unit with both plates on one net is dropped by lvs, so the sampler's dummy ring is not in
+  the schematic.
+
+Extraction
+----------
+
+The extraction is capacitance only. The OTA carries 620 fF of wiring, about 92 fF on each fold
+node, which cost 11 degrees of sampling-phase margin until the F1e gates were doubled. In the
+sampler the feedback gates' strips couple each output to its own summing node by
+27 fF, which the always-off cancelling switches balance with an equal coupling to the other
+output (see the design notes).

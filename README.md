@@ -79,19 +79,25 @@ hold over the 90 offset samples is 16.3 mV, against the gate's 20 mV.
 | Path | Contents |
 |---|---|
 | circuits/ | one subcircuit a block (ota, cmfb, sampler, clkgen, bias) and neesa.spice, which wires them |
+| layout/ | one klayout.db script for each drawn cell (ota, cmfb, sampler) and devices.py, which they share |
 | benches/ | the ngspice decks that signoff runs, their fixtures, and the FFT and noise post scripts |
 | benches/blocks/ | short block benches for plain ngspice |
 | budget/ | the error budget that sizes the OTA |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (neesa.toml for the whole circuit, one for each drawn cell), the locked limits and the pending list |
+| crossings/ | the configuration of the crossing runs, which CI does not run |
 | tests/ | pytest tests of the budget and the measurement scripts, and the planted faults |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes and the crossing record |
 
 ## Use
 
-The project needs ngspice 45, Python 3 with numpy, scipy and pytest (requirements.txt), and the
-sign-off command `signoff`, which must be installed on the machine. Only a run whose last line
-is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
-signoff/pending.
+The project needs ngspice 45, Magic, netgen and KLayout, Python 3 with numpy, scipy, pytest and
+the klayout module (requirements.txt), and the sign-off command `signoff`, which must be installed
+on the machine. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed stands in signoff/pending.
+
+The drawn cells, written to build/gds (never committed):
+
+    make layout
 
 The whole circuit at typical, printing its figures:
 
@@ -101,5 +107,6 @@ The tests, as CI runs them (pytest, then `signoff run` on each configuration in 
 
     make test
 
-`make budget` prints the error budget's targets for the five corners, and `make pending` lists
-what is not met or not built yet.
+`make budget` prints the error budget's targets for the five corners, `make crossings` runs each
+block's shortest bench at the crossings of the specification's ranges (doc/crossings.rst), and
+`make pending` lists what is not met or not built yet.
