@@ -254,3 +254,120 @@ frozen-clock benches, which run only seven clocked periods, still had the output
 127 mV low in tracking at typical when they froze the clock, and the noise bench linearised the
 OTA there. Every bench now starts cmc at 0.74 V. The startup bench, which starts from 0 V with no
 start values, still settles within its lead-in at every corner.
+
+Planted faults
+--------------
+Three faults are planted by CI, each as a patch to a copy of the project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+     - Figure it moves
+   * - f1e_late
+     - F1e and F1eb taken after the last F1 delay, so the summing nodes are released after the
+       input gates
+     - spec:function_typical
+     - held error, up from under 1 mV
+   * - ota_cascode_bias
+     - the pmos cascode gates tied to vss instead of vbpc, in circuits/ota.spice and in
+       layout/ota.py (a met3 strap from the gate bar to the vss tap, with the vbpc port left on a
+       met1 island), the GDS rebuilt
+     - spec:gain_error
+     - gain error 2.85 % at typical on the extraction, against 0.10 % and the 0.6 % limit
+   * - sampler_missing_via
+     - no via3 under the top plate of one xcap_p unit (r2c3) in layout/sampler.py, the GDS
+       rebuilt
+     - lvs of signoff/sampler.toml
+     - the unit's top plate becomes a net of its own
+
+With its gate at 0 V the cascode runs in triode and the OTA's gain collapses, so every held value
+falls short of the input by nearly the same fraction (the held error at typical is 17.8 mV). INL
+stays at 0.83 mV, because the loss is nearly level-independent.
+
+Schematic against extraction
+----------------------------
+Each locked row's worst figure over its corners, from ``signoff sim signoff/neesa.toml`` with
+every bench, once with ``--schematic`` and once with the OTA, CMFB and sampler as their Magic
+extractions (capacitance only), at the commit that drew the cancelling switches. The clock
+generator and bias block are schematics in both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Schematic
+     - Extraction
+     - Shift
+   * - function_typical, mV
+     - 0.383
+     - 0.750
+     - +96 %
+   * - function, mV
+     - 0.580
+     - 0.881
+     - +52 %
+   * - offset, \|mean\| + 3 sigma, mV
+     - 0.684
+     - 0.465
+     - -32 %
+   * - gain_error, %
+     - 0.084
+     - 0.133
+     - +59 %
+   * - inl, mV
+     - 0.088
+     - 0.080
+     - -9 %
+   * - phase_margin_sample, degrees
+     - 64.2
+     - 64.2
+     - 0 %
+   * - phase_margin_hold, degrees
+     - 71.7
+     - 72.7
+     - +1 %
+   * - phase_margin_cm_sample, degrees
+     - 96.4
+     - 97.6
+     - +1 %
+   * - phase_margin_cm_hold, degrees
+     - 83.9
+     - 84.8
+     - +1 %
+   * - startup, mV
+     - 0.579
+     - 0.839
+     - +45 %
+   * - noise, uV
+     - 247.0
+     - 240.5
+     - -3 %
+   * - supply_current, mA
+     - 1.010
+     - 1.014
+     - 0 %
+   * - sfdr (stretch), dB
+     - 77.6
+     - 79.8
+     - +3 %
+   * - offset_sigma (stretch), mV
+     - 0.220
+     - 0.144
+     - -34 %
+   * - sfdr_slow (project), dB
+     - 61.7
+     - 59.7
+     - -3 %
+
+The held errors and the gain error grow on the extraction because the summing nodes carry their
+wiring: Cp/CS rises from 0.235 to 0.322 at typical (noise bench), and the finite-gain error
+(1 + Cp/CS)/A0 rises with it, while the cancelling switches leave about 0.4 fF of the feedback
+gates' coupling unbalanced. Every held error is still under 0.9 mV against 5.1 mV. The offset
+and its sigma fall on the extraction because the schematic writes each repeated OTA device as one
+instance with m, whose copies share one mismatch draw, while the extraction has every finger as
+a device with a draw of its own, so the extraction averages more. The sfdr_slow figure on the
+extraction, 59.7 dB at slow_cold, is under the 60 dB that the input gates were sized for on the
+schematic and above the row's 55 dB.

@@ -29,38 +29,61 @@ mismatch drops out of the gain because each capacitor is its own feedback elemen
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) in the run
-`signoff run signoff/neesa.toml`, with every analog block as transistors, at the corners of
-signoff/neesa.limits.toml. The noise figure is an estimate from .noise in both phases plus
-2kT/CS, because ngspice has no periodic noise analysis.
+Every figure below comes from the run `signoff run signoff/neesa.toml` at the commit that wrote
+this table, with the OTA, CMFB and sampler simulated as their Magic extractions (capacitance only)
+and the clock generator and bias block as schematics, at the corners of signoff/neesa.limits.toml.
+signoff labels these rows "met on the schematic" because two blocks are not drawn. The noise
+figure is an estimate from .noise in both phases plus 2kT/CS, because ngspice has no periodic
+noise analysis. The table is copied from build/signoff/neesa/spec/table.md of that run.
 
-| Row | Limit | Worst | Unit | Corner | Status |
+| Row | Limit | Worst | Unit | Corner | Source | Status |
+|---|---|---|---|---|---|---|
+| Held-value error on a full-scale DC staircase at 20 MS/s, typical corner | at most 5.1 | 0.75 | mV | typical | extraction | met |
+| Held-value error on a full-scale DC staircase at 20 MS/s | at most 5.1 | 0.8809 | mV | fast_hot | extraction | met |
+| Residual differential offset, no trim, \|mean\| + 3 sigma of 30 mismatch samples | at least -1.5, at most 1.5 | 0.46469 | mV | fast_hot, 30 samples | extraction | met |
+| Gain error \|G - 1\| from nine DC levels across +-0.6 V, end of hold at 20 MS/s | at most 0.6 | 0.13342 | % | fast_hot | extraction | met |
+| Largest deviation of the held value from the best-fit line over nine DC levels | at most 1.5 | 0.080224 | mV | slow_cold | extraction | met |
+| Phase margin of the differential loop, sampling configuration | at least 60 | 64.207 | deg | slow_cold | extraction | met |
+| Phase margin of the differential loop, hold configuration | at least 60 | 72.724 | deg | slow_cold | extraction | met |
+| Phase margin of the common-mode loop, sampling configuration | at least 45 | 97.612 | deg | slow_hot | extraction | met |
+| Phase margin of the common-mode loop, hold configuration | at least 45 | 84.842 | deg | slow_cold | extraction | met |
+| Held-value error after a supply ramp from 0 V with every node discharged | at most 5.1 | 0.8392 | mV | fast_hot | extraction | met |
+| Output differential noise at 85 C, estimate from .noise in both phases plus kT/C | at most 300 | 240.52 | uV rms | typical, 85 C | extraction | met |
+| Supply current at 1.8 V, 27 C and 20 MS/s | at most 1.6 | 1.014 | mA | typical | extraction | met |
+| Largest difference between model and transistor held values at nine DC levels, no mismatch | at most 1 | - | mV | - | - | not measured |
+| Model SNDR, full-scale coherent tone near 2.4 MHz, 4096 samples, slow-hot parameters | at least 50 | - | dB | - | - | not measured |
+| SFDR for a 64-sample coherent tone, typical corner | at least 55 | 79.825 | dB | typical | extraction | met (stretch) |
+| Offset sigma, 3 sigma at most 0.8 mV | at most 0.266666 | 0.14437 | mV | fast_hot, 30 samples | extraction | met (stretch) |
+
+The project's own rows in the same run:
+
+| Row | Limit | Worst | Unit | Corner | Source | Status |
+|---|---|---|---|---|---|---|
+| SFDR for a 64-sample coherent tone at the slow corners | at least 55 | 59.724 | dB | slow_cold | extraction | met |
+| F1e falls ahead of F1 | at least 0.2 | 0.60397 | ns | fast_cold | schematic | met |
+| F2e falls ahead of F2 | at least 0.2 | 0.4802 | ns | fast_cold | schematic | met |
+| Non-overlap from F1 low to F2 high | at least 0.3 | 0.50779 | ns | fast_cold | schematic | met |
+| Non-overlap from F2 low to F1 high | at least 0.3 | 0.86562 | ns | fast_cold | schematic | met |
+| Largest lead or gap of the clock phases | at most 1.5 | 1.3494 | ns | slow_hot | schematic | met |
+| Time F2 is high in each 50 ns period | at least 22 | 23.724 | ns | slow_hot | schematic | met |
+| Skew of F1, F1e and F2 against their complements, worse edge | at most 50 | 45.173 | ps | typical | schematic | met |
+
+Each drawn cell's own run (`signoff run signoff/CELL.toml`, typical, slow_cold and fast_hot) ends
+in SIGNOFF PASS, with zero DRC errors in Magic and KLayout and an LVS match:
+
+| Cell | Row | Limit | Worst | Area | Wiring capacitance |
 |---|---|---|---|---|---|
-| Held-value error on a full-scale DC staircase at 20 MS/s, typical corner | at most 5.1 | 0.3447 | mV | typical | met on the schematic |
-| Held-value error on a full-scale DC staircase at 20 MS/s | at most 5.1 | 2.0296 | mV | slow_cold | met on the schematic |
-| Residual differential offset, no trim, \|mean\| + 3 sigma of 30 mismatch samples | at least -1.5, at most 1.5 | -0.28813 | mV | fast_hot, 3sigma of 30 samples | met on the schematic |
-| Gain error \|G - 1\| from nine DC levels across +-0.6 V, end of hold at 20 MS/s | at most 0.6 | 0.14417 | % | slow_cold | met on the schematic |
-| Largest deviation of the held value from the best-fit line over nine DC levels | at most 1.5 | 0.16195 | mV | slow_cold | met on the schematic |
-| Phase margin of the differential loop, sampling configuration | at least 60 | 80.541 | deg | slow_cold | met on the schematic |
-| Phase margin of the differential loop, hold configuration | at least 60 | 76.057 | deg | slow_cold | met on the schematic |
-| Phase margin of the common-mode loop, sampling configuration | at least 45 | 93.514 | deg | fast_hot | met on the schematic |
-| Phase margin of the common-mode loop, hold configuration | at least 45 | 84.541 | deg | typical | met on the schematic |
-| Held-value error after a supply ramp from 0 V with every node discharged | at most 5.1 | 2.0288 | mV | slow_cold | met on the schematic |
-| Output differential noise at 85 C, estimate from .noise in both phases plus kT/C | at most 300 | 282.96 | uV rms | slow_hot temp=85 | met on the schematic |
-| Supply current at 1.8 V, 27 C and 20 MS/s | at most 1.6 | 0.52885 | mA | typical | met on the schematic |
-| Largest difference between model and transistor held values at nine DC levels, no mismatch | at most 1 | - | mV | - | not measured |
-| Model SNDR, full-scale coherent tone near 2.4 MHz, 4096 samples, slow-hot parameters | at least 50 | - | dB | - | not measured |
-| SFDR for a 64-sample coherent tone, typical corner | at least 55 | 79.666 | dB | typical | met on the schematic (stretch) |
-| Offset sigma, 3 sigma at most 0.8 mV | at most 0.266666 | 0.094066 | mV | fast_hot, sigma of 30 samples | met on the schematic (stretch) |
+| ota | open-loop gain at 1 kHz | at least 60 dB | 67.18 dB (fast_hot) | 4603 um2 | 620 fF |
+| cmfb | common-mode error, outputs driven | within +-10 mV | -5.04 mV (slow_cold) | 828 um2 | 111 fF |
+| sampler | sampling capacitance mismatch | within +-5 fF | 1.35 fF | 4808 um2 | 713 fF |
 
-The table is copied from build/signoff/neesa/spec/table.md of that run. The two model rows are
-not measured because the real-number model is not built yet. They stand in signoff/pending
-with the drawn views, the datasheet and the three planted faults that are not built yet, so
-the run ends in SIGNOFF OPEN and is not signed off. The run also notes that the first operating point of 3 of the 30 offset samples at slow_cold
-converged only through ngspice's transient fallback. The clocked benches run twelve lead-in
-periods, so the common mode has settled by the first measured hold, and the common-mode gate of
-each bench voids any run where it has not. The largest common-mode error at the first measured
-hold over the 90 offset samples is 16.3 mV, against the gate's 20 mV.
+The two model rows are not measured because the real-number model is not built yet. They stand
+in signoff/pending with the model, the datasheet, the planted fault that waits for the model, and
+two settling targets of the design that are not met (see doc/design_notes.rst), so the run ends
+in SIGNOFF OPEN and is not signed off. Three planted faults are caught: f1e_late and
+ota_cascode_bias in signoff/neesa.toml, sampler_missing_via in signoff/sampler.toml. The figures on
+the schematic and on the extraction are compared in doc/design_notes.rst, and the crossing runs
+outside CI are in doc/crossings.rst.
 
 ## Ports
 
