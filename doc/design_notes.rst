@@ -146,8 +146,8 @@ At slow_cold the value the next stage took was 4.48 mV off, because the OTA's 60
 slewed the 0.5 pF load for most of the hold. The tail went to 400 uA (40 units of 5/1), the
 folding sources to 360 uA and the output branch to 160 uA, which took the slow_cold figure to
 2.37 mV on the schematic at 0.96 mA. Probing the hold showed that the rest came from the next
-stage's own far plate: its 30 um nfet_01v8 switch sits at vcm, where it is barely on at slow_cold,
-and the far plate was still 1.6 mV from vcm 14 ns into the hold. The testbench's next stage now
+stage's own far plate, which was still 1.6 mV from vcm 14 ns into the hold, because its 30 um
+nfet_01v8 switch sits at vcm, where it is barely on at slow_cold. The testbench's next stage now
 has a 60 um switch, which is what a stage with a 0.5 pF sampling capacitor needs to settle in its
 own hold, and the figure fell to 0.55 mV.
 
@@ -190,12 +190,13 @@ points, with ``make crossings`` (headroom step). Least margins in mV:
      - 144
    * - sink
      - 140
-     - 113
+     - 107
    * - input pair
      - 1096
-     - 1130
+     - 1125
 
-The least margin is 101.5 mV at slow_cold and 106.6 mV at fast_hot. The folding source and the
+The least margin is 101.5 mV at slow_cold (pmos cascode) and 106.6 mV at fast_hot (sink). These
+figures are from the headroom step of ``make crossings``. The folding source and the
 pmos cascode share the top 0.5 V with about 15 mV to spare at slow_cold, so vbpc must track the
 process, which the diode does.
 
@@ -371,3 +372,52 @@ instance with m, whose copies share one mismatch draw, while the extraction has 
 a device with a draw of its own, so the extraction averages more. The sfdr_slow figure on the
 extraction, 59.7 dB at slow_cold, is under the 60 dB that the input gates were sized for on the
 schematic and above the row's 55 dB.
+
+Run times with the drawn core
+-----------------------------
+Wall time of each simulation in the clean-clone CI run on 8 cores, with the OTA, CMFB and sampler
+as their extractions. Every run shares the cores with the others, so a run alone is faster.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Each
+     - Sum
+   * - offset
+     - 90
+     - 34 to 47 s
+     - 3540 s
+   * - sfdr
+     - 3
+     - 201 to 215 s
+     - 630 s
+   * - stability
+     - 5
+     - 82 to 115 s
+     - 461 s
+   * - startup
+     - 5
+     - 56 to 66 s
+     - 306 s
+   * - transfer
+     - 5
+     - 54 to 63 s
+     - 290 s
+   * - function
+     - 5
+     - 44 to 49 s
+     - 232 s
+   * - noise
+     - 2
+     - 22 to 23 s
+     - 45 s
+   * - clkgen
+     - 5
+     - 7 to 9 s
+     - 38 s
+
+The spec check of signoff/neesa.toml took 829 s and its two faults 110 s. The three cell
+configurations took about 10 s each, and the whole of .ci/run 966 s. On 2 cores the same
+5,540 CPU seconds of simulation would take about 50 minutes.

@@ -83,7 +83,10 @@ two settling targets of the design that are not met (see doc/design_notes.rst), 
 in SIGNOFF OPEN and is not signed off. Three planted faults are caught: f1e_late and
 ota_cascode_bias in signoff/neesa.toml, sampler_missing_via in signoff/sampler.toml. The figures on
 the schematic and on the extraction are compared in doc/design_notes.rst, and the crossing runs
-outside CI are in doc/crossings.rst.
+outside CI are in doc/crossings.rst. The clocked benches run twelve lead-in periods from start
+values, and the common-mode gate of each bench voids any run whose output common mode is more than
+20 mV from vcm at the first measured hold. The largest such error over the 90 offset samples of
+the run is 14.1 mV.
 
 ## Ports
 
