@@ -349,13 +349,13 @@ columns = {"in": AXIS + 3.0, "plate": AXIS + 10.69, "out": AXIS + 15.7, "x": AXI
 column_shapes = {}
 for half in ("p", "n"):
     for net, x in columns.items():
-        if net == "other":
-            continue
         if half == "n":
             x = mirror(x)
         ys = [rows[row][track_of[net]] for row in rows]
         top = {"plate": JOG, "x": TOP_JOG}.get(net, max(ys))
-        column_shapes[names[half][net]] = vertical("met3", x, min(ys), top, 0.2)
+        column = vertical("met3", x, min(ys), top, 0.2)
+        if net != "other":
+            column_shapes[names[half][net]] = column
         for y in ys:
             via2(x, y)
 
@@ -372,10 +372,6 @@ for half in ("p", "n"):
 for half, y in (("p", 9.4), ("n", 10.4)):
     start = columns["other"] if half == "p" else mirror(columns["other"])
     end = mirror(columns["out"]) if half == "p" else columns["out"]
-    ys = [rows[row]["c"] for row in rows]
-    vertical("met3", start, min(ys), max(ys), 0.2)
-    for track_y in ys:
-        via2(start, track_y)
     for x in (start, end):
         dev.via_stack(cell, x, y, "met3", "met4")
     horizontal("met4", start, end, y)
