@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 
-.PHONY: all test pytest signoff layout function budget blocks crossings pending clean
+.PHONY: all test pytest signoff layout function budget blocks crossings pending model datasheet characterise clean
 
 all: test
 
@@ -42,6 +42,30 @@ crossings: layout
 
 pending:
 	@cat signoff/pending
+
+# the real-number model and its own testbench, for a system simulation
+model: build/model/tb_neesa.vvp
+
+build/model/tb_neesa.vvp: model/neesa.sv model/tb_neesa.sv
+	mkdir -p build/model
+	iverilog -g2012 -o $@ model/tb_neesa.sv model/neesa.sv
+
+# records too long for CI, on the extracted core; a failed run is recorded, not fatal
+CORNERS := typical,slow_cold,slow_hot,fast_cold,fast_hot
+JOBS ?= 8
+
+characterise: layout
+	mkdir -p build/characterise
+	-signoff sim signoff/neesa.toml sfdr --corner $(CORNERS) -j $(JOBS) --out build/characterise/sfdr > build/characterise/sfdr.log 2>&1
+	-signoff sim characterise/characterise.toml model_sweep --corner $(CORNERS) -j $(JOBS) --out build/characterise/model > build/characterise/model.log 2>&1
+	-signoff sim signoff/neesa.toml offset --corner typical --samples 300 -j $(JOBS) --out build/characterise/offset > build/characterise/offset.log 2>&1
+	$(PYTHON) characterise/record.py build/characterise doc/characterisation.rst
+
+# tables and plots from a sign-off run; the run's own GDS is read, so layout is not rebuilt here
+RUN ?= build/signoff/neesa
+
+datasheet:
+	$(PYTHON) doc/datasheet.py --run $(RUN)
 
 # block benches, plain ngspice at 27 C and the typical models
 blocks:

@@ -118,6 +118,15 @@ foreach leg 0 0.3 -0.3
       echo input $leg phase $phase mode $mode
       print pm_deg gain_db ugf_hz
 
+      * differential loop gain at zero input for the datasheet, one file a phase
+      if $leg = 0
+        if $mode < 0
+          set wr_singlescale
+          set wr_vecnames
+          wrdata stability_loop_{$phase}.txt loop_db loop_phase
+        end
+      end
+
       * keep the least margin of this loop
       if $mode < 0
         if $tracking

@@ -74,5 +74,18 @@ let inl_mv = 1000*vecmax(abs(residual)) + 0*cm_valid
 let intercept_mv = 1000*intercept
 let cm_first_mv = 1000*cm_first
 print gain_error_pct inl_mv intercept_mv cm_first_mv
+
+* the nine levels for the datasheet, written to the run folder
+* wrdata pads a short vector to the length of its plot's scale with stray memory, so the levels
+* are copied into a plot of their own first
+set levels_plot = $curplot
+setplot new
+let level = vector(9)
+let x = {$levels_plot}.x
+let y = {$levels_plot}.y
+let residual = {$levels_plot}.residual
+set wr_singlescale
+set wr_vecnames
+wrdata transfer_levels.txt x y residual
 .endc
 .end

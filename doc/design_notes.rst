@@ -256,9 +256,29 @@ frozen-clock benches, which run only seven clocked periods, still had the output
 OTA there. Every bench now starts cmc at 0.74 V. The startup bench, which starts from 0 V with no
 start values, still settles within its lead-in at every corner.
 
+Model bench froze out of tracking at slow_hot
+---------------------------------------------
+The model bench takes the tracking delay at thirteen input levels from an operating point with
+the clock frozen high. At slow_hot on the extraction one of them, at +0.5 V, converged through
+gmin stepping to f1 at 0 V with f1e high, a state the clock generator never takes, and gave a
+14 ns delay against 0.7 ns at its neighbours. The model's SNDR fell to 28.5 dB. The deck now gives
+the tracking phases as a .nodeset, and the bench refuses an operating point in which f1 or f1e is
+below 90 % of vdd, or f1b or f2 above 10 %. With it the delays run from 0.63 to 0.71 ns and the
+SNDR is 63.8 dB (``signoff sim signoff/neesa.toml model_sndr --corner slow_hot``).
+
+Step reading cut short by the next level
+----------------------------------------
+The model bench reads slew and time constant from 75 ns holds after full-scale steps. The next
+level ramps in 20 ns before the end of each hold, and its edge couples into the held output by
+0.43 mV, which the first reading took for a 32 ns settling tail. The hold is now read only up to
+that edge, with the error taken against the value just before it. The time constant comes from
+the error's fall from 5 % to 0.5 % of the step. A finer window (to 0.05 %) also found the slow
+part of the settling, which leaves less than 0.01 mV at the end of a 20 MS/s hold, and failed
+outright on the faulted sampler below, whose hold still drifts 50 ns after the step.
+
 Planted faults
 --------------
-Three faults are planted by CI, each as a patch to a copy of the project.
+Four faults are planted by CI, each as a patch to a copy of the project.
 
 .. list-table::
    :header-rows: 1
@@ -283,10 +303,22 @@ Three faults are planted by CI, each as a patch to a copy of the project.
        rebuilt
      - lvs of signoff/sampler.toml
      - the unit's top plate becomes a net of its own
+   * - sampler_pmos
+     - the pfet_01v8 half of both input gates left out, in circuits/sampler.spice and in
+       layout/sampler.py (the f1b gate track kept as a stub for the port), the GDS rebuilt
+     - spec:model_sndr
+     - model SNDR 25.4 dB at slow_hot on the extraction, against 63.8 dB and the 50 dB limit
 
 With its gate at 0 V the cascode runs in triode and the OTA's gain collapses, so every held value
 falls short of the input by nearly the same fraction (the held error at typical is 17.8 mV). INL
 stays at 0.83 mV, because the loss is nearly level-independent.
+
+With the nfet_01v8_lvt alone the input gate cannot take a leg to 1.2 V at slow_hot, because its
+gate is 1.7 V and its threshold rises with the source. In the model bench's settled levels the
+held value at +-0.6 V falls 29 mV short, and at the top of the swing the tracking delay grows to
+21 ns against 0.7 ns. The fit turns this into a cubic term of -37 mV at 0.6 V, so the model's
+third harmonic sets its SNDR (``signoff sim signoff/neesa.toml model_sndr --corner slow_hot`` on a
+patched copy).
 
 Schematic against extraction
 ----------------------------

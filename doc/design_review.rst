@@ -77,7 +77,8 @@ case, its severity, the fix, and the bench or run that now covers it.
      - medium
      - The model's command runs its own .noise at its corner, and agreement is judged with
        the model's noise off.
-     - Not built yet. The model rows stand in signoff/pending.
+     - model_agreement at every corner, which runs the model's own noise deck at its corner
+       and compares with the noise off, and tests/test_model.py (noise on and off, fixed seed).
    * - R9
      - With the exported phase equal to F2, the next stage and the flip gates open on one edge,
        and the flip gates' charge moves the output while the next stage still samples.
@@ -99,13 +100,16 @@ case, its severity, the fix, and the bench or run that now covers it.
        1 V, and no row saw it.
      - medium-high
      - Input gates of 100/200, which give 61.4 dB at slow_cold on the schematic.
-     - The project's sfdr_slow row at slow_cold and slow_hot, and ``make crossings``.
+     - The project's sfdr_slow row at slow_cold and slow_hot, ``make crossings``, and the
+       model's tracking delay against level, taken at the corner that the model runs at
+       (model_sndr at slow_hot).
    * - C3
      - The rising staircase of the transfer bench folded the previous sample's error into the
        fitted line.
      - medium
-     - The nine levels alternate in sign.
-     - gain_error and inl. The model's previous-sample term is not built yet.
+     - The nine levels alternate in sign, and the model carries a previous-sample term.
+     - gain_error and inl, and model_agreement on the same nine alternating levels. The model
+       carries a previous-sample term fitted at each corner.
    * - C4
      - Phase margin was measured at zero input only. The sampling-phase margin is lowest at
        +-0.6 V.

@@ -1,0 +1,288 @@
+Neesa track-and-hold
+====================
+
+Neesa is the track-and-hold at the front of each channel of a 64-channel ultrasound receiver in
+SKY130. It is a fully differential, offset-compensated flip-around circuit that samples a
+1.2 Vpp differential echo at 20 MS/s and holds it for the first 1.5-bit stage of a pipelined ADC.
+It runs from 1.7 to 1.9 V over 0 to 85 C. Five blocks make up the cell: a folded-cascode OTA with
+an nfet_01v8_lvt input pair, its switched-capacitor common-mode feedback (CMFB), the sampling
+network of 1 pF of MIM capacitance per side with its transmission gates, a static-CMOS clock
+generator and a cascode bias block fed by an external current.
+
+Operation
+---------
+
+The clock generator makes three phases from clk, each with a complement for the p-channel halves
+of the gates: F1 (tracking), its early-off copy F1e, and F2 (hold). F2e, an early-off copy of F2,
+is exported for the next stage.
+
+.. list-table:: Switches of the sampling network
+   :header-rows: 1
+   :widths: 20 12 40
+
+   * - Switch
+     - Phase
+     - Connects
+   * - input gates
+     - F1
+     - inp to plate_p, inn to plate_n
+   * - feedback gates
+     - F1e
+     - outp to xn, outn to xp
+   * - flip gates
+     - F2
+     - plate_p to outp, plate_n to outn
+   * - sampling capacitors
+     - always
+     - plate_p to xn, plate_n to xp, MIM top plate on the summing node
+
+While clk is high the cell tracks. The input gates connect the inputs to plate_p and plate_n, and
+the F1e gates close the OTA in unity gain from each output to the opposite summing node. Each
+sampling capacitor therefore charges to its input less the OTA's input voltage, so the OTA's
+offset is stored on the capacitors. The outputs sit at vcm during tracking.
+
+The sampling instant is the falling edge of F1e, which comes before F1 falls. Apart from the OTA's
+input gates, the capacitors and two always-off cancelling switches, the F1e gates are the only
+devices on xp and xn. The charge on the summing nodes is therefore frozen before the input gates
+open, and the input gates' charge injection cannot reach it (bottom-plate sampling).
+
+After the non-overlap gap F2 closes the flip gates, and each capacitor flips onto the output that
+shared its summing node during tracking (plate_p onto outp, plate_n onto outn). Charge
+conservation on xp and xn then gives outp - outn = inp - inn at the sampling instant. The offset
+stored in tracking cancels the OTA's offset in hold to within Vos(1 + Cp/CS)/A0, where Vos is the
+OTA's offset, Cp the summing-node capacitance, CS the sampling capacitance and A0 the OTA's DC
+gain. Because each capacitor is its own
+feedback element, capacitor mismatch does not enter the gain. F2e falls before F2, so the next
+stage takes its sample while the flip gates still hold the output.
+
+The CMFB holds the output common mode at vcm in both phases. Two sense capacitors from the outputs
+to cmc, the gate line of the OTA's sinks, form the common-mode average. During F1 two refresh
+capacitors of the same size are charged to vcm - vbcm, where vbcm is the nominal cmc from the
+bias block, and during F2 they are placed across the sense capacitors. A common-mode error at
+start-up at least halves in every period.
+
+Block diagram
+-------------
+
+::
+
+                   +-------------------------- sampler ---------------------------+
+    inp --100R---->| F1 gates --> plate_p, plate_n --||-- xn, xp <-- F1e gates     |
+    inn --100R---->|              plate_p, plate_n --> F2 flip gates --> outp, outn |
+                   +-----------------+-----------------------------+--------------+
+                             xp, xn  |                             | outp, outn
+                                     v                             |
+                   +-----------------+--+   cmc   +-----------+    +--> outp, outn
+                   |        ota         |<--------|   cmfb    |<---+    to the next stage
+                   +--------------------+         +-----------+
+                     ^ vbn vbnc vbp vbpc                ^ vbcm, vcm
+                   +--------------------+               |
+    iref --------->|        bias        |---------------+
+                   +--------------------+
+    clk ---------->|       clkgen       |--> f1 f1e f2 and complements, f2e to the next stage
+                   +--------------------+
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 34 44
+
+   * - Pin
+     - Direction
+     - Level
+     - Source or load
+   * - inp, inn
+     - input
+     - 1.2 Vpp differential about vcm
+     - 100 ohm in each leg
+   * - outp, outn
+     - output
+     - outp - outn equals inp - inn at the sampling instant, held while F2 is high, common mode
+       at vcm
+     - the next stage, 0.5 pF of cap_mim_m3_1 per side whose far plate an nfet_01v8 switch on f2e
+       ties to vcm
+   * - clk
+     - input
+     - 0 to vdd, 20 MHz, high for tracking
+     - 100 ohm with 200 ps edges
+   * - f2e
+     - output
+     - 0 to vdd, falls before F2 at the end of each hold
+     - the gates of the next stage's two switches (nfet_01v8, 60 um by 0.15 um each in the
+       testbench)
+   * - iref
+     - input
+     - 10 uA into the pin
+     - current source from vdd
+   * - vcm
+     - input
+     - 0.9 V
+     - reference source
+   * - vdd, vss
+     - supply
+     - 1.7 to 1.9 V
+     - supply source
+
+Operating conditions
+--------------------
+
+Every figure in this manual is taken at the corners below, which are those of the locked limits
+of the sign-off configuration, unless its row names other conditions. The corners move process,
+supply and temperature together, and set the kit's resistor and capacitor corners with the
+process.
+
+.. include:: datasheet_conditions.rst
+
+Clock timing
+------------
+
+One period is 50 ns. On the falling edge of clk, F1e falls first, then F1, and F2 rises after a
+gap. On the rising edge, F2e falls first, then F2, and F1e and F1 rise after a gap. The leads, gaps
+and the hold window have limits at every corner, and the skew of each phase against its
+complement has a limit at the typical corner. The clock testbench measures both edges of each
+phase with the clock generator driving the gate loads of the sampler, the CMFB and the next
+stage. The table also gives figures that no row judges.
+
+.. include:: datasheet_clock.rst
+
+Electrical characteristics
+--------------------------
+
+The table lists every row of the specification and every row that the project adds, with the
+figures of one sign-off run. The Source column gives, for each row, the cells that were simulated
+as their extracted layouts (Magic, capacitance only) and those simulated as schematics, or says
+that the figure comes from the model. The sign-off run marks a row "met on the schematic" when any
+of its cells is a schematic, and the Status column gives such a row as met. ngspice has no
+periodic noise analysis, so the noise row is an estimate from .noise with the clock frozen in
+each phase plus 2kT/CS. A row that the run did not measure, or that misses its limit, is listed
+with its status.
+
+.. include:: datasheet_characteristics.rst
+
+Plots
+-----
+
+Held value against input
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The transfer testbench applies nine DC levels across the full scale, in an order that alternates
+in sign, and reads the held value at the end of each hold at 20 MS/s. The left plot gives the held
+value less the input at each corner, which contains the offset and the gain error. The right plot
+gives the residual from the best-fit line, whose largest magnitude is the INL row.
+
+.. image:: img/transfer_error.png
+   :alt: Held value less input, and residual from the best-fit line, against input at each corner
+
+Loop gain
+~~~~~~~~~
+
+The stability testbench freezes the clock in each phase after a clocked settling run, keeps the
+floating capacitors at their frozen voltages with noiseless DC keepers, and measures the
+differential loop gain by double injection at the OTA outputs. The plot gives magnitude and phase
+at the typical corner with zero input, in the sampling (unity-gain) and hold (flipped)
+configurations. The phase margin rows take the least margin over inputs of 0 and +-0.6 V.
+
+.. image:: img/loop_gain.png
+   :alt: Magnitude and phase of the differential loop gain in the sampling and hold configurations
+
+Model spectrum
+~~~~~~~~~~~~~~
+
+The model testbench runs the real-number model with its slow_hot parameters on a full-scale
+coherent tone and writes the spectrum of its held values.
+
+.. image:: img/model_spectrum.png
+   :alt: Output spectrum of the model with slow_hot parameters
+
+Layout
+------
+
+The OTA, the CMFB and the sampler are drawn, and ``make layout`` writes their GDS files. The table
+gives each cell's size and whether its GDS is the file that the sign-off run simulated. The clock
+generator and the bias block are not drawn.
+
+.. include:: datasheet_layout.rst
+
+.. image:: img/layout_ota.png
+   :alt: Layout of the OTA
+
+.. image:: img/layout_cmfb.png
+   :alt: Layout of the CMFB
+
+.. image:: img/layout_sampler.png
+   :alt: Layout of the sampler
+
+Model
+-----
+
+model/neesa.sv is a real-number SystemVerilog model of the cell for Icarus Verilog
+(``iverilog -g2012``), for system simulations of the ADC. It takes the differential input at each
+sampling instant and holds
+
+    y(k) = G x(ts) + Vos + a3 x(ts)^3 + b y(k-1) + n(k)
+
+where x(ts) is the tracked input at the sampling instant ts, y(k-1) the previous held value and
+n(k) a normal draw of rms noise_v from a fixed seed. The tracked input lags the input by a delay
+that depends on its level, tau(x), which stands for the input gates' signal-dependent resistance,
+so x(ts) solves x(ts) = x_in(ts - tau(x(ts))). In hold the output starts from a share of the previous
+held value, slews at a limited rate and then settles with one time constant. In tracking it
+returns to vcm.
+
+.. list-table:: Model ports
+   :header-rows: 1
+   :widths: 14 14 50
+
+   * - Port
+     - Type
+     - Function
+   * - inp, inn
+     - input real
+     - input legs in volts
+   * - vcm
+     - input real
+     - output common mode in volts
+   * - clk
+     - input logic
+     - sampling clock, high for tracking
+   * - outp, outn
+     - output real
+     - vcm plus and minus half the held difference
+   * - f2e
+     - output logic
+     - early-off hold phase
+
+The parameters PARAMS (the parameter file), SEED, NOISE and STEP (the output update interval,
+50 ps) are set on the instance. A testbench can instead call the model's ``configure`` task with
+the file, the noise switch and the seed, which the project's own testbench model/tb_neesa.sv does
+so that one compiled simulation serves every run. ``make model`` compiles both.
+
+.. list-table:: Model parameters, written by the model bench at each corner
+   :header-rows: 1
+   :widths: 18 52
+
+   * - Key
+     - Source
+   * - gain, offset_v, cubic_per_v2, previous
+     - least-squares fit to nine levels in alternating order, each held for 75 ns
+   * - delay (13 levels)
+     - phase of the tracked charge at 500 kHz with the clock frozen in tracking, at each level
+   * - slew_v_per_s, tau_s, start_share
+     - holds after full-scale steps, the error's fall from 60 % to 40 % and from 5 % to 0.5 %
+   * - noise_v
+     - the noise bench's deck at the corner, .noise in both phases plus 2kT/CS
+   * - t_sample_s, t_hold_s, t_release_s, t_f2e_lead_s
+     - clock phase crossings at 20 MS/s, from the clk edges
+
+The model bench (``benches/model.py``) runs these block simulations at its corner on the extracted
+cells, writes the parameter file, then runs the model with its noise off on the transfer bench's
+nine levels at 20 MS/s and compares the held values with those of the transistors in the same
+run (the model agreement row). The model SNDR row uses the slow_hot parameters with the noise on.
+The model has no supply, bias or mismatch dependence. Its parameters are those of one corner with
+no mismatch, and the file it reads names that corner.
+
+Longer records
+--------------
+
+.. include:: datasheet_records.rst
