@@ -32,7 +32,7 @@ LOOP_COLUMNS = ["frequency", "loop_db", "loop_phase"]
 PHASES = {"sample": "sampling", "hold": "hold"}
 
 MODEL_BENCHES = ("model", "model_sndr")
-MODEL_SOURCE = "model, parameters from the extracted layout"
+MODEL_SOURCE = "model, parameters from its block runs on the"
 TIME_KEYS = ("time", "timestamp", "started", "finished", "date", "created")
 
 # clkgen figures that no row judges, printed beside the rows
@@ -354,11 +354,12 @@ def describe_measured(row, entries, config, tool_status, run, cell_names, source
     spec = row.spec
     row.summary = summarize(spec, entries, config.corner_names, config.typical)
     bench = spec["figure"].split(".")[0]
-    if bench not in MODEL_BENCHES:
-        if bench not in sources:
-            netlists = {entry.netlist for entry in entries}
-            sources[bench] = transistor_source(run, bench, cell_names, netlists)
-        row.source = sources[bench]
+    if bench not in sources:
+        netlists = {entry.netlist for entry in entries}
+        sources[bench] = transistor_source(run, bench, cell_names, netlists)
+    row.source = sources[bench]
+    if bench in MODEL_BENCHES:
+        row.source = f"{MODEL_SOURCE} {sources[bench]}"
 
     if tool_status.startswith("met"):
         if row.summary.margin < 0:

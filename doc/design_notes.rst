@@ -156,9 +156,18 @@ Two targets for the hold are not met after two recorded attempts. With the 160 u
 5.4 mV from final 14 ns into the hold at slow_cold. With the 60 um next-stage switch and the
 output capacitors of the noise entry below (extraction, slow_cold) slewing ends about 5 ns after F2
 rises, against 3 ns, and the held value is 0.38 mV from final 14 ns into the hold, against
-0.1 mV, and within 0.1 mV after 17 ns. A 200 uA branch is the next attempt. It would put the
-supply current near 1.3 mA for targets that serve a figure already within 0.9 mV at every corner.
-Both targets stand in signoff/pending with these figures.
+0.1 mV, and within 0.1 mV after 17 ns.
+
+The third attempt halved the output capacitors to 0.3 pF a side (schematic, slow_cold, read from
+the 20 MS/s levels of the model bench's transient, worst of the eight steps). Slewing, taken to
+end where the output's slope falls below half its peak, ended 3.1 ns after F2 rose against
+3.8 ns with 0.6 pF, but the held value was still 0.21 mV from its end-of-hold value 14 ns into
+the hold, the same as with 0.6 pF. The noise at slow_cold rose from 221 to 249 uV and the hold
+margin fell to 68.1 degrees, so the capacitors stay at 0.6 pF. The 14 ns figure is set by a slow
+part of the settling that the output capacitance does not move, and a 200 uA branch, the other
+candidate, needs wider folding-source rows than the drawn OTA has, for targets that serve a
+figure already within 0.9 mV at every corner. After these three attempts both targets stand in
+signoff/pending with their best figures.
 
 OTA headroom at 1.7 V
 ---------------------
