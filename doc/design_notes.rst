@@ -462,3 +462,10 @@ as their extractions. Every run shares the cores with the others, so a run alone
 The spec check of signoff/neesa.toml took 829 s and its two faults 110 s. The three cell
 configurations took about 10 s each, and the whole of .ci/run 966 s. On 2 cores the same
 5,540 CPU seconds of simulation would take about 50 minutes.
+
+The model benches came later. In the clean-clone CI run at the commit that added the
+characterisation record, each model run took 196 to 275 s (1,098 s for five) and the model_sndr
+run 243 s, with the other benches about 25 % slower than in the table above because they shared
+the cores with them. The spec check took 1,180 s, the three faults 249 s and the whole of .ci/run
+1,483 s on 8 cores. With about 7,100 CPU seconds of simulation, 2 cores would need about
+65 minutes.
