@@ -301,34 +301,21 @@ def tracking_delays(folder, levels):
 
 # model files
 
-PARAMETER_ORDER = ("gain", "offset_v", "cubic_per_v2", "previous", "start_share", "slew_v_per_s",
-                   "tau_s", "noise_v", "t_sample_s", "t_hold_s", "t_release_s", "t_f2e_lead_s")
-
-
 def write_parameters(path, parameters, levels, delays, corner):
-    lines = [f"# neesa model parameters at {corner} (generated file, written by benches/model.py)"]
-    lines += [f"{name} {parameters[name]:.9e}" for name in PARAMETER_ORDER]
-    lines.append(f"delay_points {len(levels)}")
-    lines += [f"delay {level:.4f} {delay:.9e}" for level, delay in zip(levels, delays)]
-    Path(path).write_text("\n".join(lines) + "\n")
+    icarus.write_params(path, {**parameters, "delay": list(zip(levels, delays))},
+                        comment=f"neesa model parameters at {corner} "
+                        "(generated file, written by benches/model.py)")
 
 
 def write_levels_stimulus(path, periods):
-    lines = [f"period_s {PERIOD:.6g}", f"periods {len(periods)}", f"record_from {LEAD_PERIODS}",
-             f"measure_s {PERIOD - READ_BEFORE_END:.6g}", "input_step_s 1e-10"]
-    points = input_points(periods)
-    lines.append(f"pwl {len(points)}")
-    lines += [f"{time:.6g} {value:.6g}" for time, value in points]
-    Path(path).write_text("\n".join(lines) + "\n")
+    icarus.write_stimulus(path, PERIOD, len(periods), LEAD_PERIODS, PERIOD - READ_BEFORE_END, 1e-10,
+                          pwl=input_points(periods))
 
 
 def write_tone_stimulus(path, cycles):
-    frequency = cycles / (SAMPLES * PERIOD)
     # the phase puts the tone's zero crossing between samples, so no sample sits exactly on it
-    lines = [f"period_s {PERIOD:.6g}", f"periods {SAMPLES + TONE_LEAD}", f"record_from {TONE_LEAD}",
-             f"measure_s {PERIOD - READ_BEFORE_END:.6g}", "input_step_s 1e-10",
-             f"tone {TONE_AMPLITUDE} {frequency:.9g} 0.1"]
-    Path(path).write_text("\n".join(lines) + "\n")
+    icarus.write_stimulus(path, PERIOD, SAMPLES + TONE_LEAD, TONE_LEAD, PERIOD - READ_BEFORE_END, 1e-10,
+                          tone=(TONE_AMPLITUDE, cycles / (SAMPLES * PERIOD), 0.1))
 
 
 # figures
@@ -421,14 +408,19 @@ def block_runs(folder, header, netlist, corner, vdd):
     return periods, held_values(wave, fast), parameters, delays
 
 
-def model_run(folder, stimulus, noise_on):
-    build = folder / "icarus"
-    vvp = icarus.build(build)
+def model_run(folder, vvp, stimulus, noise_on):
     try:
-        return icarus.run(folder / "neesa.params", stimulus, build / f"{stimulus.stem}.out",
+        return icarus.run(folder / "neesa.params", stimulus, Path(vvp).parent / f"{stimulus.stem}.out",
                           noise=noise_on, seed=SEED, vvp=vvp)
     except Exception as error:
         raise ModelError(f"model run on {stimulus.name}: {error}") from None
+
+
+def build_model(folder):
+    try:
+        return icarus.build(folder / "icarus")
+    except Exception as error:
+        raise ModelError(f"model build: {error}") from None
 
 
 def held_of(records):
@@ -451,7 +443,7 @@ def bench_agreement(folder, periods, transistor):
     fast = sections(periods)[0]
     stimulus = folder / "levels.stim"
     write_levels_stimulus(stimulus, periods[:LEAD_PERIODS + len(LEVELS)])
-    model = held_of(model_run(folder, stimulus, noise_on=False))
+    model = held_of(model_run(folder, build_model(folder), stimulus, noise_on=False))
     worst = agreement(transistor, model)
     rows = ["level_v,transistor_v,model_v,difference_mv"]
     rows += [f"{period.level:.3f},{ours:.9e},{theirs:.9e},{1e3 * (theirs - ours):.5f}"
@@ -461,10 +453,11 @@ def bench_agreement(folder, periods, transistor):
 
 
 def bench_sndr(folder, cycles_list):
+    vvp = build_model(folder)
     for cycles in cycles_list:
         stimulus = folder / f"tone_{cycles}.stim"
         write_tone_stimulus(stimulus, cycles)
-        figures = spectrum_figures(held_of(model_run(folder, stimulus, noise_on=True)), cycles)
+        figures = spectrum_figures(held_of(model_run(folder, vvp, stimulus, noise_on=True)), cycles)
         frequency = cycles / (SAMPLES * PERIOD)
         suffix = "" if cycles == TONE_CYCLES else f"_{cycles}"
         rows = ["bin,frequency_hz,power_dbfs"]

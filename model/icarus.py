@@ -34,9 +34,9 @@ def build(out_dir, model=MODEL):
     return vvp
 
 
-def write_params(path, values):
+def write_params(path, values, comment="neesa model parameters"):
     delays = values["delay"]
-    lines = ["# neesa model parameters"]
+    lines = [f"# {comment}"]
     lines += [f"{key} {float(values[key]):.9e}" for key in PARAMETER_KEYS]
     lines.append(f"delay_points {len(delays)}")
     lines += [f"delay {float(level):.9e} {float(delay):.9e}" for level, delay in delays]

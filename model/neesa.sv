@@ -257,10 +257,7 @@ module neesa #(
           push_input(input_time - input_spacing, history_value[history_last]);
         if (input_gap < input_spacing || input_spacing == 0.0) input_spacing = input_gap;
       end
-      history_last = (history_last + 1) % HISTORY;
-      history_time[history_last] = input_time;
-      history_value[history_last] = input_value;
-      if (history_count < HISTORY) history_count++;
+      push_input(input_time, input_value);
     end
   end
 
