@@ -28,16 +28,16 @@ xf1b_cmfb4 vcm f1b vcm vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49
 cf1b_wire f1b vss 20f $ wire load
 
 * f1e and f1eb loads
-xf1e_switch1 vcm f1e vcm vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xf1e_switch2 vcm f1e vcm vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+xf1e_switch1 vcm f1e vcm vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
+xf1e_switch2 vcm f1e vcm vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
 cf1e_wire f1e vss 10f $ wire load
 xf1eb_switch1 vcm f1eb vcm vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=100.64 ps=115.42
 xf1eb_switch2 vcm f1eb vcm vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=100.64 ps=115.42
 cf1eb_wire f1eb vss 10f $ wire load
 
 * f2 load
-xf2_flip1 vcm f2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xf2_flip2 vcm f2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xf2_flip1 vcm f2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xf2_flip2 vcm f2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 xf2_cmfb1 vcm f2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xf2_cmfb2 vcm f2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xf2_cmfb3 vcm f2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

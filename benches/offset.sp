@@ -1,8 +1,10 @@
 neesa offset: zero input after the lead-in
 .include benches/fixture.spice
 
-vsigp sigp vcm 0
-vsign sign vcm 0
+* input_cm moves both legs together, for the offset against the input common mode
+.param input_cm=0
+vsigp sigp vcm {input_cm}
+vsign sign vcm {input_cm}
 
 * start at the common mode so the cmfb needs no start-up
 .ic v(outp)=0.9 v(outn)=0.9 v(xdut.xp)=0.9 v(xdut.xn)=0.9 v(xdut.cmc)=0.74

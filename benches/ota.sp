@@ -1,7 +1,5 @@
 ota open-loop gain with the output common mode held by a testbench loop
 
-.include circuits/bias.spice
-
 * supplies and bias
 vsupply vdd 0 {vdd}
 vvcm vcm 0 {vcm}

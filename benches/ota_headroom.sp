@@ -1,4 +1,4 @@
-ota headroom: vds - vdsat of every device with the outputs held at 0.6 and 1.2 V
+ota headroom: vds - vdsat of every device with the outputs held 0.3 V either side of vcm
 
 * supplies and bias
 vsupply vdd 0 {vdd}
@@ -8,8 +8,8 @@ xbias iref vbn vbnc vbp vbpc vbcm vdd 0 bias
 * inputs at vcm, outputs held apart, cmc at its nominal
 vinp inp 0 {vcm}
 vinn inn 0 {vcm}
-voutp outp 0 1.2
-voutn outn 0 0.6
+voutp outp 0 {vcm + 0.3}
+voutn outn 0 {vcm - 0.3}
 xota inp inn outp outn vbcm vbn vbnc vbp vbpc vdd 0 ota
 
 .control
@@ -18,8 +18,10 @@ op
 set least = 10000
 foreach polarity 1 -1
   if $polarity < 0
-    alter voutp dc = 0.6
-    alter voutn dc = 1.2
+    let output_low = v(outn)
+    let output_high = v(outp)
+    alter voutp dc = $&output_low
+    alter voutn dc = $&output_high
     op
   end
   foreach device xtail.msky130_fd_pr__nfet_01v8 xinp.msky130_fd_pr__nfet_01v8_lvt xinn.msky130_fd_pr__nfet_01v8_lvt xsrcp.msky130_fd_pr__pfet_01v8 xsrcn.msky130_fd_pr__pfet_01v8 xpcp.msky130_fd_pr__pfet_01v8 xpcn.msky130_fd_pr__pfet_01v8 xncp.msky130_fd_pr__nfet_01v8 xncn.msky130_fd_pr__nfet_01v8 xsnp.msky130_fd_pr__nfet_01v8 xsnn.msky130_fd_pr__nfet_01v8

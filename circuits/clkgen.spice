@@ -21,7 +21,7 @@ xphase2_feedback_p phase2 f1 phase2_stack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 * f1e and f1eb, ahead of the f1 delay
 xearly1_bar_n early1_bar phase1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fanout of two into the driver
 xearly1_bar_p early1_bar phase1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice n for even edges
-xf1e_n f1e early1_bar vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.12 pF of gates and wire, sharp sampling edge
+xf1e_n f1e early1_bar vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.25 pF of gates and wire, now as heavy as f1eb's, so the pair stays in step
 xf1e_p f1e early1_bar vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice n for even edges
 xearly1_pass_n early1_pass vdd phase1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ always-on gate, matches the early1_bar delay
 xearly1_pass_p early1_pass vss phase1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ always-on gate, matches the early1_bar delay
@@ -67,7 +67,7 @@ xlate2_p late2 delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 * f2 and f2b drivers
 xlate2_bar_n late2_bar late2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fanout of about four into the driver
 xlate2_bar_p late2_bar late2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ twice n for even edges
-xf2_n f2 late2_bar vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 90 fF of gates and wire
+xf2_n f2 late2_bar vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 170 fF of gates and wire
 xf2_p f2 late2_bar vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ trimmed against f2b for equal skew on both edges
 xlate2_pass_n late2_pass vdd late2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ always-on gate, matches the late2_bar delay
 xlate2_pass_p late2_pass vss late2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ always-on gate, matches the late2_bar delay

@@ -12,6 +12,8 @@ xcmfb outp outn cmc vcm vbcm f1 f1b f2 f2b vdd vss cmfb
 xsampler inp inn xp xn outp outn f1 f1b f1e f1eb f2 f2b vdd vss sampler
 
 * wire loads
+cwxp xp vss 5f $ wire load, sampler to ota, equal on both summing nodes
+cwxn xn vss 5f $ wire load
 cwoutp outp vss 15f $ wire load, ota to sampler and load
 cwoutn outn vss 15f $ wire load
 cwf1 f1 vss 20f $ wire load, clock lines across the cell

@@ -2,7 +2,7 @@
 
 * input gates
 * 100/200 sets the tracking delay's swing with level, so sfdr at slow_cold rose from 54.4 dB at 40/80
-* to 61.4 dB. The 150 ohm budget is not met near 1.0 V at slow_cold, where the pfet_01v8 is off.
+* to 61.4 dB. Near 1.0 V at slow_cold, where the pfet_01v8 is off, ron is about 785 ohm.
 * the plate takes the shared inner strips, because it loads the output in hold
 xinput_p_nmos plate_p f1 inp vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 xinput_p_pmos plate_p f1b inp vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
@@ -10,30 +10,32 @@ xinput_n_nmos plate_n f1 inn vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 
 xinput_n_pmos plate_n f1b inn vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
 
 * feedback gates
-* 48/96 keeps ron near 250 ohm at slow_cold, so that its pole with the sampling capacitor stays above
-* the tracking loop's crossover at the swing ends. The pfet's feedthrough cancels about half of the
-* nfet's channel charge.
+* the nfet sets ron at the output common mode, where the pfet_01v8 is off at slow_cold. 96/96 keeps
+* the sampling capacitor's pole behind it far enough above the tracking loop's crossover for 66.9
+* degrees at slow_cold with vcm at 0.93 V, where 48/96 gave 58.6. The pfet's feedthrough cancels
+* part of the nfet's channel charge.
 * xn and xp take the inner strips to keep the summing nodes small
-xfeedback_p_nmos xn f1e outp vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+xfeedback_p_nmos xn f1e outp vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
 xfeedback_p_pmos xn f1eb outp vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=100.64 ps=115.42
-xfeedback_n_nmos xp f1e outn vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+xfeedback_n_nmos xp f1e outn vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
 xfeedback_n_pmos xp f1eb outn vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=100.64 ps=115.42
 
 * cancelling switches, always off
 * each copies its half's feedback gate between the summing node and the opposite output. The feedback
 * gate's strips couple outp to xn by 27 fF with no charge at the sampling instant, which cost 2.6 %
 * of gain on the extraction; the copy's equal coupling to outn cancels it differentially
-xcancel_p_nmos xn vss outn vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+xcancel_p_nmos xn vss outn vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
 xcancel_p_pmos xn vdd outn vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=100.64 ps=115.42
-xcancel_n_nmos xp vss outp vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+xcancel_n_nmos xp vss outp vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
 xcancel_n_pmos xp vdd outp vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=100.64 ps=115.42
 
 * flip gates
-* same size as the input gates, because ron sets a pole in the hold loop at the swing ends
+* ron sets a pole in the hold loop at the output common mode. 80/80 holds 67 degrees at slow_cold
+* without the next stage's load, where 40/80 gave 60.7, because the load no longer slows the loop.
 * the outputs take the inner strips, because they load the amplifier in both phases
-xflip_p_nmos outp f2 plate_p vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xflip_p_nmos outp f2 plate_p vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 xflip_p_pmos outp f2b plate_p vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-xflip_n_nmos outn f2 plate_n vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xflip_n_nmos outn f2 plate_n vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 xflip_n_pmos outn f2b plate_n vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 
 * sampling capacitors, 4 x 4 common centroid

@@ -44,8 +44,9 @@ At 1.7 V and 0 C both halves of a transmission gate are nearly off near 1.0 V (t
 threshold is close to 1 V), so the 150 ohm budget would need gates 21 times the starting width
 and about 1.3 pF of junction on each output in hold. The gates were set to 40 um (nfet) and
 80 um (pfet), which give 144 ohm at typical, 218 ohm at slow_hot and 785 ohm at slow_cold. The
-budget row stays unmet, and the tracking linearity it protects is judged by the sfdr and
-model_sndr rows instead.
+150 ohm figure was a design target of the plan, never a row. It stands in signoff/pending as a
+missed target, and the tracking linearity it protects is judged by the sfdr, sfdr_slow and
+model_sndr rows.
 
 Held error at slow_hot from the next stage's switch
 ---------------------------------------------------
@@ -209,13 +210,70 @@ figures are from the headroom step of ``make crossings``. The folding source and
 pmos cascode share the top 0.5 V with about 15 mV to spare at slow_cold, so vbpc must track the
 process, which the diode does.
 
+OTA headroom over the vcm tolerance
+-----------------------------------
+vcm comes from a shared reference within 30 mV of 0.9 V. benches/ota_headroom.sp now holds the
+outputs 0.3 V either side of vcm, so it follows the reference. The least vds - vdsat of each
+device, from ``signoff sim crossings/crossings.toml ota_headroom --schematic --corner
+slow_cold,fast_hot --at vcm=0.87,0.9,0.93`` (schematic, because it reads device operating points),
+in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - slow_cold 0.87 V
+     - slow_cold 0.93 V
+     - fast_hot 0.87 V
+     - fast_hot 0.93 V
+   * - tail
+     - 93
+     - 144
+     - 144
+     - 195
+   * - input pair
+     - 1122
+     - 1070
+     - 1151
+     - 1099
+   * - folding source
+     - 118
+     - 117
+     - 154
+     - 154
+   * - pmos cascode
+     - 131
+     - 72
+     - 250
+     - 191
+   * - nmos cascode
+     - 157
+     - 216
+     - 114
+     - 174
+   * - sink
+     - 139
+     - 140
+     - 106
+     - 107
+
+Two devices miss the 100 mV rule at slow_cold. With vcm at 0.93 V the output's top is 1.23 V at
+1.7 V, and the folding source (vdsat 0.171 V) and the pmos cascode (0.109 V) need 0.28 V of the
+0.47 V left, so the cascode keeps 72 mV. With vcm at 0.87 V the summing nodes sit 30 mV lower and
+the tail keeps 93 mV. Moving vbpc only trades the cascode's margin against the source's (their sum
+is 189 mV), so the fix is a lower saturation voltage in the drawn OTA (wider cascodes and
+sources), which was not made. The shortfall stands in signoff/pending. The rows that it could
+move are met at both ends of the range: the phase margins, and the IP's own held error at vcm of
+0.87 and 0.93 V (function_vcm).
+
 Tracking linearity at the slow corners
 --------------------------------------
 The sfdr bench gave 54.4 dB at slow_cold with the 40/80 input gates. At 80/160 it gave 59.8 dB,
 and at 100/200 61.4 dB at slow_cold and 71.4 dB at slow_hot (schematic). The plan's 150 ohm gate
-budget is not met near 1.0 V at slow_cold, where the pfet_01v8 is off, and it is no longer a
-target: the project's sfdr_slow row holds the sfdr bench to the specification's stretch figure of
-55 dB at slow_cold and slow_hot instead. The wider gates load the clock generator, whose F1 and F1b
+budget is not met near 1.0 V at slow_cold, where the pfet_01v8 is off, and it stands in
+signoff/pending as a missed target. The project's sfdr_slow row holds the sfdr bench to the
+specification's stretch figure of 55 dB at slow_cold and slow_hot, and the plan's own target
+there, 60 dB, is listed in signoff/pending while it is missed. The wider gates load the clock generator, whose F1 and F1b
 drivers were widened 2.5 times.
 
 Noise rose with the OTA current

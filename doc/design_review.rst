@@ -2,8 +2,10 @@ Design review
 =============
 
 The architecture was reviewed before design work by reviewers who had no part in it (R1 to R9),
-and the first circuit was reviewed on the schematic from ngspice runs at the corners named
-(C1 to C6). Each finding was worked through with a concrete failing case. The table keeps the
+the first circuit was reviewed on the schematic from ngspice runs at the corners named
+(C1 to C6), and the drawn core was reviewed from runs on its extraction and an audit of the
+records, the model and the tests (D1 to D8). E5 comes from the review of the plan for the vcm
+tolerance. Each finding was worked through with a concrete failing case. The table keeps the
 case, its severity, the fix, and the bench or run that now covers it.
 
 .. list-table::
@@ -130,3 +132,77 @@ case, its severity, the fix, and the bench or run that now covers it.
      - The F1 term is the charge that F1e freezes, the flip gates count in hold, and 0.6 pF on
        each OTA output brings the estimate to 243 uV at slow_hot on the schematic.
      - noise, with its printed terms.
+   * - D1
+     - With vcm at 0.95 V the sampling margin fell to 55.4 degrees and the hold margin to
+       58.9 degrees at slow_cold, and without the next stage's load the hold margin at 0.9 V
+       was 62.5 degrees. The F1e and flip gates sit at the output common mode, where the
+       pfet_01v8 is off at slow_cold.
+     - high
+     - The nfet_01v8_lvt of the F1e gates went from 48 to 96 um and that of the flip gates
+       from 40 to 80 um (the always-off cancelling copies follow the F1e gates). The testbench's
+       next stage can hold its switch open (next_stage = 0).
+     - The project's rows phase_margin_sample_vcm and phase_margin_hold_vcm (vcm 0.87 and
+       0.93 V) and phase_margin_hold_unloaded, at typical, slow_cold and slow_hot.
+   * - D2
+     - At slow_cold with vcm at 0.95 V the specified next stage's nfet_01v8 switch barely
+       conducts, and the load took a value 136 mV off while the IP's own output was 2.2 mV off.
+     - medium
+     - The load is the specification's, so its range is stated: the datasheet gives the vcm
+       range over which the load takes its value, from the function bench at every corner.
+     - The project's row function_vcm (the IP's own output at vcm 0.87 and 0.93 V, slow_cold
+       and slow_hot) and the datasheet's conditions.
+   * - D3
+     - The drawn summing nodes were unbalanced (xp 14.57 fF and xn 5.84 fF to vss), so a 50 mV
+       input common mode gave 0.34 mV of offset at slow_cold without mismatch.
+     - medium
+     - xp and xn are routed alike in the sampler, and both carry an equal estimated wire load
+       for the route to the OTA in circuits/neesa.spice.
+     - The project's row offset_input_cm (input common mode 50 mV either side of vcm, every
+       corner, at most 0.1 mV), and the balance figures of doc/layout.rst.
+   * - D4
+     - The model's settling time constant was fitted across the end of slewing, and no row
+       read the hold before its end, so a factor of two in tau or slew went unseen.
+     - high
+     - tau is fitted on the tail of the hold step after slewing.
+     - The project's row model_transient (the model against the transistors sample by sample
+       on the sfdr tone and 14 ns into the hold after a full-scale step, at typical, slow_cold
+       and slow_hot) and the unit tests of benches/model.py.
+   * - D5
+     - The measurements behind the locked rows had no known-answer tests, and seven of eight
+       single mutations of the model bench passed every test.
+     - medium
+     - Known-answer decks for each measurement, run through the bench's own lines, and unit
+       tests of the model bench's extraction with unequal values in both orders.
+     - tests/test_measurements.py with tests/cases, and tests/test_model_bench.py. The
+       mutation records are in the design notes.
+   * - D6
+     - The planted faults' records did not match their runs, and the OTA fault was caught at
+       two corners by 1.4 to 1.8 times the limit.
+     - medium
+     - The OTA fault is now the input pair's drains crossed, and the fault table is written
+       from runs of each faulted copy at every corner of its row.
+     - The faults check of signoff/neesa.toml and signoff/sampler.toml, and the fault table
+       of the design notes.
+   * - D7
+     - Missed design targets of the plan were not in the pending list, and stale comments
+       still called a removed row unmet.
+     - medium
+     - Every missed target stands in signoff/pending with its best figure, and the comments
+       were corrected.
+     - signoff/pending, which CI prints.
+   * - D8
+     - The OTA cell's row runs on a schematic bias block and an ideal common-mode loop, and
+       the records presented it as the extracted OTA's figure.
+     - low
+     - signoff/ota.toml lists the bias block as a schematic cell, so its row is labelled as
+       met on the schematic, and the README says so.
+     - signoff's own label, and the pending row for ota:spec:dc_gain until the bias block is
+       drawn.
+   * - E5
+     - vcm of 0.9 V plus or minus 50 mV did not fit the headroom budget or the phase margins.
+     - medium
+     - vcm is held to 30 mV of 0.9 V by its reference, and the input common mode may sit 50 mV
+       from vcm.
+     - The rows at vcm 0.87 and 0.93 V above and offset_input_cm. The headroom rule of
+       100 mV is missed at slow_cold at both ends of the range (the design notes record the
+       operating points), and stands in signoff/pending.

@@ -9,16 +9,16 @@ UNIT = 7.75
 PITCH = 9.23
 RING = 1.78
 MARGIN = 0.6
-BASE = 31.0
+BASE = 37.0
 SIDE = 2 * MARGIN + 6 * UNIT + 3 * (PITCH - UNIT) + 2 * RING
 AXIS = SIDE / 2
 
 # switch rows, bottom to top
 N_ROW = 3.6
-P_LOW_TOP = 17.4
-P_HIGH_ROW = 20.9
-TAP_LOW = 10.5
-TAP_HIGH = 27.3
+P_LOW_TOP = 23.4
+P_HIGH_ROW = 26.9
+TAP_LOW = 16.5
+TAP_HIGH = 33.3
 TRACK = 0.32
 JOG = BASE - 1.5
 TOP_JOG = BASE - 2.0
@@ -146,7 +146,7 @@ gap_low = BASE + grid[0] + UNIT + RING / 2
 gap_high = BASE + grid[4] + UNIT + RING / 2
 side_low = grid[0] + UNIT + RING / 2
 side_high = grid[4] + UNIT + RING / 2
-row_gap = [BASE + grid[i] + UNIT + (PITCH - UNIT) / 2 for i in range(1, 4)]
+column_gap = [grid[i] + UNIT + (PITCH - UNIT) / 2 for i in range(1, 4)]
 
 
 def horizontal(layer, x1, x2, y, half=HALF):
@@ -157,41 +157,42 @@ def vertical(layer, x, y1, y2, half=HALF):
     return dev.box(cell, layer, x - half, min(y1, y2) - half, x + half, max(y1, y2) + half)
 
 
-def into_top(capm):
-    return capm.top - 0.5
+def stub(x, name):
+    """from a track at x into the side of a unit that faces it"""
+    capm = units[name]
+    inside = capm.right - 0.5 if capm.center().x < x else capm.left + 0.5
+    horizontal("met4", x, inside, capm.center().y)
 
 
-def into_bottom(capm):
-    return capm.bottom + 0.5
+def bridge(left, right):
+    horizontal("met4", units[left].right - 0.5, units[right].left + 0.5, units[left].center().y)
 
 
-# xn: two tracks beside the centre block, stubs into corners and centre, two straps across it
-for track, outer, inner in ((row_gap[2], "r1", "r2"), (row_gap[0], "r4", "r3")):
-    horizontal("met4", X[1], X[4], track)
-    for name in (outer + "c1", outer + "c4", inner + "c2", inner + "c3"):
-        capm = units[name]
-        y = into_bottom(capm) if capm.bottom > track else into_top(capm)
-        vertical("met4", capm.center().x, track, y)
-for column in (2, 3):
-    vertical("met4", X[column], into_top(units[f"r3c{column}"]), into_bottom(units[f"r2c{column}"]))
+# xp's tracks are xn's turned by 180 degrees (interior column and ring gap) or mirrored (side and exit),
+# so both summing nodes pass the same kinds of units and the same length of ring
+xn_column, xp_column = column_gap[0], column_gap[2]
 
-# xn leaves below the bottom right corner
-vertical("met4", X[4], into_bottom(units["r4c4"]), gap_low)
-horizontal("met4", X[4], side_high, gap_low)
-xn_exit = vertical("met4", side_high, gap_low, TOP_JOG)
+# xn: the left interior column, the top ring gap and the right side, centre units bridged across the axis
+vertical("met4", xn_column, Y[1], gap_high)
+horizontal("met4", xn_column, side_high, gap_high)
+xn_exit = vertical("met4", side_high, TOP_JOG, gap_high)
+for name in ("r1c1", "r4c1", "r2c2", "r3c2"):
+    stub(xn_column, name)
+for name in ("r1c4", "r4c4"):
+    stub(side_high, name)
+bridge("r2c2", "r2c3")
+bridge("r3c2", "r3c3")
 
-# xp: a track around the top and both sides, and below the bottom pair
-horizontal("met4", side_low, side_high, gap_high)
+# xp: the right interior column, the bottom ring gap and the left side, edge pairs bridged across the axis
+vertical("met4", xp_column, gap_low, Y[4])
+horizontal("met4", side_low, xp_column, gap_low)
 xp_exit = vertical("met4", side_low, TOP_JOG, gap_high)
-vertical("met4", side_high, Y[2], gap_high)
-horizontal("met4", side_low, X[3], gap_low)
-for name in ("r1c2", "r1c3"):
-    vertical("met4", X[int(name[-1])], into_top(units[name]), gap_high)
-for name in ("r4c2", "r4c3"):
-    vertical("met4", X[int(name[-1])], into_bottom(units[name]), gap_low)
-for row in (2, 3):
-    horizontal("met4", side_low, units[f"r{5 - row}c1"].left + 0.5, Y[row])
-    horizontal("met4", side_high, units[f"r{5 - row}c4"].right - 0.5, Y[row])
+for name in ("r1c3", "r4c3", "r2c4", "r3c4"):
+    stub(xp_column, name)
+for name in ("r2c1", "r3c1"):
+    stub(side_low, name)
+bridge("r1c2", "r1c3")
+bridge("r4c2", "r4c3")
 
 
 # bottom plate routing under the array, met2 lines and met1 verticals
@@ -245,23 +246,22 @@ via1_column(plate_n_x, bottom_pair - 2.0, bottom_pair - 0.3)
 via2_row(plate_n_y, units["r2c1"].right - 2.0, units["r2c1"].right - 0.3)
 via2_row(plate_n_y, units["r2c4"].left + 0.3, units["r2c4"].left + 2.0)
 vertical("met1", plate_n_x, bottom_pair - 2.0, top_pair + 2.0, 0.16)
-horizontal("met2", tab_left, units["r2c4"].left + 2.0, plate_n_y, 0.2)
+horizontal("met2", units["r2c1"].right - 2.0, units["r2c4"].left + 2.0, plate_n_y, 0.2)
 via1(plate_n_x, plate_n_y)
 
-# plates leave on met1 below the frame, then met2 to the switch columns
+# plates leave down their spines, mirrored about the axis, then met2 to the switch columns
 plate_exit = {}
-for net, x, y in (("plate_n", tab_left, plate_n_y), ("plate_p", tab_right, line_bottom)):
+for net, x, y in (("plate_n", plate_n_x, bottom_pair - 2.0), ("plate_p", plate_p_x, line_bottom)):
     vertical("met1", x, JOG, y, 0.16)
-    via1(x, y)
     via1(x, JOG)
     plate_exit[net] = x
 
-# switches by x, fingers and finger width, p half on the right and n half mirrored
+# switches by x, fingers and finger widths of the nfet and pfet rows, p half on the right and n half mirrored
 switches = {
-    "input": (AXIS + 1.0, 20, 5.0),
-    "flip": (AXIS + 11.29, 8, 5.0),
-    "feedback": (AXIS + 16.3, 8, 6.0),
-    "cancel": (AXIS + 21.0, 8, 6.0),
+    "input": (AXIS + 1.0, 20, 5.0, 5.0),
+    "flip": (AXIS + 11.29, 8, 10.0, 5.0),
+    "feedback": (AXIS + 16.3, 8, 12.0, 6.0),
+    "cancel": (AXIS + 21.0, 8, 12.0, 6.0),
 }
 gates = {"input": ("f1", "f1b"), "flip": ("f2", "f2b"), "feedback": ("f1e", "f1eb"), "cancel": ("vss", "vdd")}
 # nets of the source and drain strips, "other" being the opposite half's output
@@ -270,7 +270,7 @@ track_of = {"in": "a", "out": "a", "plate": "b", "x": "b", "other": "c"}
 rows = {"n": {"a": N_ROW + 1.1, "b": N_ROW + 3.7, "c": N_ROW + 5.2},
         "p_low": {"a": P_LOW_TOP - 4.0, "b": P_LOW_TOP - 1.5, "c": P_LOW_TOP - 5.3},
         "p_high": {"a": P_HIGH_ROW + 1.1, "b": P_HIGH_ROW + 3.7, "c": P_HIGH_ROW + 5.2}}
-gate_tracks = {"f1": 1.3, "f2": 1.9, "f1e": 2.5, "f1b": 18.4, "f2b": 19.0, "f1eb": 19.6}
+gate_tracks = {"f1": 1.3, "f2": 1.9, "f1e": 2.5, "f1b": 24.4, "f2b": 25.0, "f1eb": 25.6}
 names = {"p": {"in": "inp", "plate": "plate_p", "out": "outp", "x": "xn", "other": "outn"},
          "n": {"in": "inn", "plate": "plate_n", "out": "outn", "x": "xp", "other": "outp"}}
 
@@ -284,7 +284,8 @@ gate_reach = {net: [] for net in gate_tracks}
 
 
 def place(half, name, row):
-    x, fingers, width = switches[name]
+    x, fingers, n_width, p_width = switches[name]
+    width = n_width if row == "n" else p_width
     size = length(fingers)
     if half == "n":
         x = mirror(x + size)
@@ -369,7 +370,7 @@ for half in ("p", "n"):
             dev.via_stack(cell, x, TOP_JOG, "met3", "met4")
 
 # cancelling switches reach the opposite output on met4 across the switch block
-for half, y in (("p", 9.4), ("n", 10.4)):
+for half, y in (("p", 15.4), ("n", 16.4)):
     start = columns["other"] if half == "p" else mirror(columns["other"])
     end = mirror(columns["out"]) if half == "p" else columns["out"]
     for x in (start, end):
