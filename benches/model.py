@@ -23,6 +23,13 @@ LEAD_PERIODS = 12
 LEVELS = (0.0, 0.6, -0.45, 0.3, -0.6, 0.45, -0.15, 0.15, -0.3)
 SETTLED_PERIOD = 100e-9
 STEP_LEVELS = (-0.6, 0.6, -0.6)
+SLEW_WINDOW = (0.6, 0.4)
+RAMP_SLOPES = (12e6, -12e6)
+RAMP_LEAD = 10e-9
+FROZEN_READ = 1e-9
+SAMPLE_GUARD = 0.5e-9
+TAIL_WINDOW = (2e-3, 2e-4)
+KNEE_ITERATIONS = 50
 DELAY_LEVELS = np.round(np.linspace(-0.6, 0.6, 13), 3)
 PROBE_FREQUENCY = 5e5
 FREEZE_TIME = 612e-9
@@ -35,10 +42,20 @@ TONE_LEAD = 8
 HARMONICS = 9
 SEED = 1
 
+TRANSIENT_LEVELS = (0.6, -0.6)
+TRANSIENT_LEAD = 5e-9
+TRANSIENT_READS = (5e-9, 8e-9, 14e-9)
+TONE_FREQUENCY = 2.1875e6
+TONE_LEG = 0.3
+TONE_PHASE_DEG = 10
+TONE_SAMPLES = 64
+TONE_LEAD_PERIODS = 12
+
 CM_FIRST_LIMIT = 0.02
 OP_COMMON_LIMIT = 0.01
 OP_DIFFERENCE_LIMIT = 0.001
 MARKER = "* clock and input waveforms come from benches/model.py"
+FURTHER_MARKER = "* further runs come from benches/model.py"
 ERROR_LINE = re.compile(r"^\s*error|failed!|checkvalid|no such vector|not available", re.IGNORECASE)
 
 
@@ -47,11 +64,17 @@ class ModelError(Exception):
 
 
 class Period:
-    def __init__(self, start, length, track, level):
+    def __init__(self, start, length, track, level, lead=LEVEL_LEAD, slope=0.0, section=""):
         self.start = start
         self.length = length
         self.track = track
         self.level = level
+        self.lead = lead
+        self.slope = slope
+        self.section = section
+
+    def input_at(self, time):
+        return self.level + self.slope * (time - self.fall)
 
     @property
     def fall(self):
@@ -62,31 +85,41 @@ class Period:
         return self.start + self.length
 
 
-def schedule():
+def schedule(transient=False):
     periods = []
     start = 0.0
 
-    def add(length, track, level):
+    def add(section, length, level, lead=LEVEL_LEAD, slope=0.0):
         nonlocal start
-        periods.append(Period(start, length, track, level))
+        periods.append(Period(start, length, TRACK, level, lead, slope, section))
         start += length
 
     for _ in range(LEAD_PERIODS):
-        add(PERIOD, TRACK, 0.0)
+        add("lead", PERIOD, 0.0)
     for level in LEVELS:
-        add(PERIOD, TRACK, level)
+        add("fast", PERIOD, level)
     for level in LEVELS:
-        add(SETTLED_PERIOD, TRACK, level)
-    for level in STEP_LEVELS:
-        add(SETTLED_PERIOD, TRACK, level)
+        add("settled", SETTLED_PERIOD, level)
+    for slope in RAMP_SLOPES:
+        add("ramp", PERIOD, 0.0, RAMP_LEAD, slope)
+    # the first step's level comes in after the last ramp's frozen charge is read
+    for index, level in enumerate(STEP_LEVELS):
+        add("step", SETTLED_PERIOD, level, RAMP_LEAD if index == 0 else LEVEL_LEAD)
+
+    # 20 MS/s steps whose next level comes in late, so that the reads 14 ns into the hold see no
+    # coupled input edge
+    if transient:
+        for level in TRANSIENT_LEVELS:
+            add("transient", PERIOD, level, TRANSIENT_LEAD)
     return periods
 
 
+def section(periods, name):
+    return [period for period in periods if period.section == name]
+
+
 def sections(periods):
-    fast = periods[LEAD_PERIODS:LEAD_PERIODS + len(LEVELS)]
-    settled = periods[LEAD_PERIODS + len(LEVELS):LEAD_PERIODS + 2 * len(LEVELS)]
-    steps = periods[LEAD_PERIODS + 2 * len(LEVELS):]
-    return fast, settled, steps
+    return section(periods, "fast"), section(periods, "settled"), section(periods, "step")
 
 
 # stimulus
@@ -100,15 +133,22 @@ def clock_points(periods, vdd):
 
 
 def input_points(periods):
-    # each level ramps in 20 ns before its own tracking phase, inside the hold before it
+    # each level ramps in at its lead before its own tracking phase, inside the hold before it
     points = [(0.0, 0.0)]
     previous = 0.0
     for period in periods:
-        if period.level != previous:
-            points += [(period.start - LEVEL_LEAD, previous),
-                       (period.start - LEVEL_LEAD + LEVEL_RAMP, period.level)]
+        begin, end = period.start - period.lead, period.end - period.lead
+        if period.slope:
+            points += [(begin, previous), (begin + LEVEL_RAMP, period.input_at(begin + LEVEL_RAMP)),
+                       (end, period.input_at(end))]
+            previous = period.input_at(end)
+        elif period.level != previous:
+            points += [(begin, previous), (begin + LEVEL_RAMP, period.level)]
             previous = period.level
-    return points
+
+    # a ramp's end and the next change's start are the same point
+    return [point for index, point in enumerate(points)
+            if index == 0 or point[0] - points[index - 1][0] > 1e-15]
 
 
 def vector(points, scale=1.0):
@@ -129,16 +169,48 @@ def stimulus_lines(periods, vdd):
     ]
 
 
+def tone_periods():
+    return TONE_LEAD_PERIODS + TONE_SAMPLES
+
+
+def tone_lines(vdd):
+    # the sfdr bench's tone, run again from the deck's start values with the clock running
+    periods = [Period(index * PERIOD, PERIOD, TRACK, 0.0) for index in range(tone_periods())]
+    leg = f"{TONE_FREQUENCY:.6g} 0 0 {TONE_PHASE_DEG}"
+    return [
+        f"alter @vclk[pwl] = [ {vector(clock_points(periods, vdd))} ]",
+        "alter rksp 1e15",
+        "alter rksn 1e15",
+        "alter vsigp dc = 0",
+        "alter vsign dc = 0",
+        "alter vsigp ac = 0",
+        "alter vsign ac = 0",
+        f"alter @vsigp[sin] = [ 0 {TONE_LEG:.6g} {leg} ]",
+        f"alter @vsign[sin] = [ 0 {-TONE_LEG:.6g} {leg} ]",
+        f"tran 0.1n {periods[-1].end:.6g}",
+        "linearize v(vcm) v(outp) v(outn)",
+        "let held = v(outp) - v(outn)",
+        "let common = (v(outp) + v(outn))/2 - v(vcm)",
+        "wrdata tone.txt held common",
+    ]
+
+
 # ngspice
 
-def deck_text(bench, header, netlist, extra=()):
+def insert_at(bench, body, marker, lines):
+    found = [number for number, line in enumerate(body) if line.startswith(marker)]
+    if len(found) != 1:
+        raise ModelError(f"{bench}: expected one line starting '{marker}'")
+    return body[:found[0] + 1] + list(lines) + body[found[0] + 1:]
+
+
+def deck_text(bench, header, netlist, extra=(), further=()):
     lines = Path(ROOT, bench).read_text().splitlines()
     title, body = lines[0], lines[1:]
     if extra:
-        marker = [number for number, line in enumerate(body) if line.startswith(MARKER)]
-        if len(marker) != 1:
-            raise ModelError(f"{bench}: expected one line starting '{MARKER}'")
-        body = body[:marker[0] + 1] + list(extra) + body[marker[0] + 1:]
+        body = insert_at(bench, body, MARKER, extra)
+    if further:
+        body = insert_at(bench, body, FURTHER_MARKER, further)
 
     # the header goes in as text, since noise.py reads the temperature from the deck
     return "\n".join([title, Path(header).read_text(), f".include {netlist}", *body]) + "\n"
@@ -198,6 +270,8 @@ def read_row(path, names):
 # transient figures
 
 def value_at(wave, name, time):
+    if name not in wave:
+        raise ModelError(f"the transient has no {name}")
     times = wave["time"]
     if not times[0] <= time <= times[-1]:
         raise ModelError(f"{name} at {time:.4g} s lies outside the transient")
@@ -220,6 +294,19 @@ def crossing(wave, name, level, after, before, rising):
 
 def held_values(wave, periods):
     return np.array([value_at(wave, "held", period.end - READ_BEFORE_END) for period in periods])
+
+
+def sample_instant(wave, ramps, delay, f1e_instant):
+    # the tracked charge freezes when F1e opens, at the ramps' input delay before the freeze; a
+    # rising and a falling ramp through zero at the clock's fall take the stored offset out
+    if len(ramps) != 2 or ramps[0].slope * ramps[1].slope >= 0:
+        raise ModelError("the sampling instant needs a rising and a falling ramp")
+    frozen = [value_at(wave, "tracked", period.end - period.lead - FROZEN_READ) for period in ramps]
+    instant = (frozen[0] - frozen[1]) / (ramps[0].slope - ramps[1].slope) + delay
+    if abs(instant - f1e_instant) > SAMPLE_GUARD:
+        raise ModelError(f"the tracked charge freezes {1e9 * instant:.3g} ns after the clock falls, "
+                         f"against {1e9 * f1e_instant:.3g} ns for F1e")
+    return instant
 
 
 def clock_timing(wave, periods, vdd):
@@ -247,6 +334,22 @@ def fit_levels(inputs, held, previous):
     return {"gain": gain, "offset_v": offset, "cubic_per_v2": cubic, "previous": carried}
 
 
+def level_fit(wave, periods):
+    settled = sections(periods)[1]
+    held = held_values(wave, settled)
+    before = periods[periods.index(settled[0]) - 1]
+    previous = np.concatenate([held_values(wave, [before]), held[:-1]])
+    return fit_levels([period.level for period in settled], held, previous)
+
+
+def noise_parameter(folder):
+    try:
+        terms = noise.run_terms(folder)
+    except noise.NoiseError as error:
+        raise ModelError(f"noise: {error}") from None
+    return 1e-6 * terms["noise_uv"]
+
+
 def last_above(time, error, level):
     above = np.nonzero(error > level)[0]
     if above.size == 0 or above[-1] + 1 >= error.size:
@@ -256,23 +359,69 @@ def last_above(time, error, level):
 
 
 def step_response(wave, period, previous_held, t_hold):
-    # slew from the error's fall from 60 % to 40 % of the step, time constant from 5 % to 0.5 %
     start = period.fall + t_hold
     times = wave["time"]
     # the next level's step couples into the hold 20 ns before its end, so the hold is read up to it
     inside = (times >= start) & (times <= period.end - LEVEL_LEAD)
-    time, held = times[inside], wave["held"][inside]
-    error = np.abs(held - held[-1])
+    time, held = times[inside] - start, wave["held"][inside]
+    if time.size < 2:
+        raise ModelError(f"the hold at {start:.4g} s lies outside the transient")
+    final = held[-1]
+    error = np.abs(held - final)
     step = error[0]
     if step < 0.5:
         raise ModelError(f"the step at {start:.4g} s is {step:.3g} V, too small to read slew")
+    if abs(previous_held) < 0.1 or np.sign(previous_held) == np.sign(final - held[0]):
+        raise ModelError(f"the held value {previous_held:.3g} V before the step at {start:.4g} s "
+                         "is not a level of the other sign")
 
-    slew_time = last_above(time, error, 0.4 * step) - last_above(time, error, 0.6 * step)
-    settle_time = last_above(time, error, 5e-3 * step) - last_above(time, error, 0.05 * step)
-    if slew_time <= 0 or settle_time <= 0:
+    # slew line through the error's 60 % and 40 % crossings
+    high, low = SLEW_WINDOW
+    slew_start, slew_end = last_above(time, error, high * step), last_above(time, error, low * step)
+    if slew_end <= slew_start:
+        raise ModelError(f"the hold at {start:.4g} s does not slew monotonically")
+    slew = (high - low) * step / (slew_end - slew_start)
+
+    # the first nanosecond or so is faster than slewing, so the model starts from the slew line
+    # taken back to the hold start instead of from the output at F2's edge
+    distance = high * step + slew * slew_start
+
+    # time constant of the tail, well below the knee where slewing ends and its ring
+    top, bottom = TAIL_WINDOW
+    tail_start, tail_end = last_above(time, error, top * step), last_above(time, error, bottom * step)
+    if tail_end <= tail_start:
         raise ModelError(f"the hold at {start:.4g} s does not settle monotonically")
-    return {"start_share": held[0] / previous_held, "slew_v_per_s": 0.2 * step / slew_time,
-            "tau_s": settle_time / math.log(10)}
+    tau = (tail_end - tail_start) / math.log(top / bottom)
+
+    # the knee is where the slew line meets the tail taken back from the window
+    def tail(time):
+        return top * step * math.exp(-(time - tail_start) / tau)
+
+    knee_time = (distance - top * step) / slew
+    for _ in range(KNEE_ITERATIONS):
+        if not 0 <= knee_time <= distance / slew or (tail_start - knee_time) / tau > 100:
+            raise ModelError(f"the tail at {start:.4g} s meets the slew line outside the step")
+        knee_time, last = (distance - tail(knee_time)) / slew, knee_time
+        if abs(knee_time - last) < 1e-15:
+            break
+    else:
+        raise ModelError(f"the tail at {start:.4g} s does not meet the slew line")
+    knee = tail(knee_time)
+
+    origin = final - math.copysign(distance, final - held[0])
+    return {"start_share": origin / previous_held, "slew_v_per_s": slew, "tau_s": tau,
+            "knee_share": knee / distance}
+
+
+def step_parameters(responses):
+    if not responses:
+        raise ModelError("no step to read slew and settling from")
+    # the tail's time constant and its share at the knee belong together, so both come from the
+    # step with the slower tail
+    worst = max(responses, key=lambda response: response["tau_s"])
+    return {"start_share": float(np.mean([response["start_share"] for response in responses])),
+            "slew_v_per_s": min(response["slew_v_per_s"] for response in responses),
+            "tau_s": worst["tau_s"], "knee_share": worst["knee_share"]}
 
 
 def tracking_delays(folder, levels):
@@ -310,6 +459,25 @@ def write_parameters(path, parameters, levels, delays, corner):
 def write_levels_stimulus(path, periods):
     icarus.write_stimulus(path, PERIOD, len(periods), LEAD_PERIODS, PERIOD - READ_BEFORE_END, 1e-10,
                           pwl=input_points(periods))
+
+
+def write_transient_tone_stimulus(path):
+    icarus.write_stimulus(path, PERIOD, tone_periods(), TONE_LEAD_PERIODS, PERIOD - READ_BEFORE_END,
+                          1e-10, tone=(2 * TONE_LEG, TONE_FREQUENCY, math.radians(TONE_PHASE_DEG)))
+
+
+def write_transient_step_stimulus(path, measure):
+    # two lead-in periods at the level before the first step, then the steps, each level coming
+    # in as late as in the transistors' run
+    levels = [STEP_LEVELS[-1]] * 2 + list(TRANSIENT_LEVELS)
+    periods = [Period(index * PERIOD, PERIOD, TRACK, level, TRANSIENT_LEAD)
+               for index, level in enumerate(levels)]
+    points = [(0.0, levels[0])]
+    for before, period in zip(periods, periods[1:]):
+        if period.level != before.level:
+            points += [(period.start - period.lead, before.level),
+                       (period.start - period.lead + LEVEL_RAMP, period.level)]
+    icarus.write_stimulus(path, PERIOD, len(periods), 2, measure, 1e-10, pwl=points)
 
 
 def write_tone_stimulus(path, cycles):
@@ -363,15 +531,16 @@ def spectrum_figures(held, signal_bin):
 
 # bench
 
-def block_runs(folder, header, netlist, corner, vdd):
-    periods = schedule()
+def block_runs(folder, header, netlist, corner, vdd, transient=False):
+    periods = schedule(transient)
     fast, settled, steps = sections(periods)
 
     blocks = folder / "blocks"
-    deck = deck_text("benches/model.sp", header, netlist, stimulus_lines(periods, vdd))
+    further = tone_lines(vdd) if transient else ()
+    deck = deck_text("benches/model.sp", header, netlist, stimulus_lines(periods, vdd), further)
     expected = ["transient.txt"] + [f"{kind}_{index}.txt" for kind in ("op", "ac")
                                     for index in range(len(DELAY_LEVELS))]
-    run_ngspice(blocks, deck, expected)
+    run_ngspice(blocks, deck, expected + (["tone.txt"] if transient else []))
     wave = read_table(blocks / "transient.txt")
 
     first_common = value_at(wave, "common", fast[0].end - READ_BEFORE_END)
@@ -380,32 +549,29 @@ def block_runs(folder, header, netlist, corner, vdd):
                          "at the first measured hold")
 
     timing = clock_timing(wave, fast, vdd)
-    settled_held = held_values(wave, settled)
-    before = periods[periods.index(settled[0]) - 1]
-    previous = np.concatenate([held_values(wave, [before]), settled_held[:-1]])
-    parameters = fit_levels([period.level for period in settled], settled_held, previous)
+    parameters = level_fit(wave, periods)
 
     step_held = held_values(wave, steps)
-    responses = [step_response(wave, period, held, timing["t_hold_s"])
-                 for period, held in zip(steps[1:], step_held[:-1])]
-    parameters["start_share"] = float(np.mean([response["start_share"] for response in responses]))
-    parameters["slew_v_per_s"] = min(response["slew_v_per_s"] for response in responses)
-    parameters["tau_s"] = max(response["tau_s"] for response in responses)
+    parameters.update(step_parameters([step_response(wave, period, held, timing["t_hold_s"])
+                                       for period, held in zip(steps[1:], step_held[:-1])]))
     parameters.update(timing)
 
     delays = tracking_delays(blocks, DELAY_LEVELS)
+    parameters["t_sample_s"] = sample_instant(wave, section(periods, "ramp"),
+                                              float(np.interp(0.0, DELAY_LEVELS, delays)),
+                                              timing["t_sample_s"])
 
-    noise_folder = folder / "noise"
-    run_ngspice(noise_folder, deck_text("benches/noise.sp", header, netlist),
-                ["noise_hold.txt", "noise_sample.txt"])
-    try:
-        terms = noise.run_terms(noise_folder)
-    except noise.NoiseError as error:
-        raise ModelError(f"noise: {error}") from None
-    parameters["noise_v"] = 1e-6 * terms["noise_uv"]
+    # the transient figure runs the model with its noise off, so it leaves the noise run out
+    if transient:
+        parameters["noise_v"] = 0.0
+    else:
+        noise_folder = folder / "noise"
+        run_ngspice(noise_folder, deck_text("benches/noise.sp", header, netlist),
+                    ["noise_hold.txt", "noise_sample.txt"])
+        parameters["noise_v"] = noise_parameter(noise_folder)
 
     write_parameters(folder / "neesa.params", parameters, DELAY_LEVELS, delays, corner)
-    return periods, held_values(wave, fast), parameters, delays
+    return periods, held_values(wave, fast), parameters, delays, wave
 
 
 def model_run(folder, vvp, stimulus, noise_on):
@@ -434,6 +600,7 @@ def report_parameters(parameters, delays):
     print(f"model_previous_pct = {1e2 * parameters['previous']:.4f}")
     print(f"model_slew_v_per_us = {1e-6 * parameters['slew_v_per_s']:.1f}")
     print(f"model_tau_ns = {1e9 * parameters['tau_s']:.4f}")
+    print(f"model_knee_pct = {1e2 * parameters['knee_share']:.4f}")
     print(f"model_noise_uv = {1e6 * parameters['noise_v']:.2f}")
     print(f"model_delay_mid_ns = {1e9 * delays[len(delays) // 2]:.4f}")
     print(f"model_delay_spread_ns = {1e9 * (max(delays) - min(delays)):.4f}")
@@ -469,6 +636,71 @@ def bench_sndr(folder, cycles_list):
             print(f"{name}{suffix} = {figures[name]:.3f}")
 
 
+def transient_steps(periods):
+    return section(periods, "transient")
+
+
+def tone_held(tone):
+    common = value_at(tone, "common", (TONE_LEAD_PERIODS + 1) * PERIOD - READ_BEFORE_END)
+    if abs(common) > CM_FIRST_LIMIT:
+        raise ModelError(f"tone: output common mode {1e3 * common:.1f} mV from vcm "
+                         "at the first measured hold")
+    return np.array([value_at(tone, "held", (index + 1) * PERIOD - READ_BEFORE_END)
+                     for index in range(TONE_LEAD_PERIODS, tone_periods())])
+
+
+def step_reads(wave, periods, t_hold):
+    steps = transient_steps(periods)
+    if len(steps) != len(TRANSIENT_LEVELS):
+        raise ModelError(f"{len(steps)} steps at 20 MS/s, expected {len(TRANSIENT_LEVELS)}")
+    reads = np.empty((len(steps), len(TRANSIENT_READS)))
+    for row, period in enumerate(steps):
+        for column, after in enumerate(TRANSIENT_READS):
+            time = period.fall + t_hold + after
+            if time >= period.end - period.lead:
+                raise ModelError(f"the read {1e9 * after:.3g} ns into the hold at {period.start:.4g} s "
+                                 "falls after the next level comes in")
+            reads[row, column] = value_at(wave, "held", time)
+    return reads
+
+
+def bench_transient(folder, periods, parameters, wave):
+    vvp = build_model(folder)
+
+    stimulus = folder / "transient_tone.stim"
+    write_transient_tone_stimulus(stimulus)
+    tone_model = held_of(model_run(folder, vvp, stimulus, noise_on=False))
+    tone_transistor = tone_held(read_table(folder / "blocks" / "tone.txt"))
+    tone_worst = agreement(tone_transistor, tone_model)
+
+    transistor = step_reads(wave, periods, parameters["t_hold_s"])
+    model = np.empty_like(transistor)
+    for column, after in enumerate(TRANSIENT_READS):
+        stimulus = folder / f"transient_step_{round(1e9 * after)}ns.stim"
+        write_transient_step_stimulus(stimulus, TRACK + parameters["t_hold_s"] + after)
+        model[:, column] = held_of(model_run(folder, vvp, stimulus, noise_on=False))
+    finals = held_values(wave, transient_steps(periods))
+
+    rows = ["sample,transistor_v,model_v,difference_mv"]
+    rows += [f"{index},{ours:.9e},{theirs:.9e},{1e3 * (theirs - ours):.5f}"
+             for index, (ours, theirs) in enumerate(zip(tone_transistor, tone_model))]
+    (folder / "transient_tone.csv").write_text("\n".join(rows) + "\n")
+    rows = ["level_v,after_ns,transistor_v,model_v,transistor_from_final_mv,difference_mv"]
+    for row, level in enumerate(TRANSIENT_LEVELS):
+        for column, after in enumerate(TRANSIENT_READS):
+            ours, theirs = transistor[row, column], model[row, column]
+            rows.append(f"{level:.3f},{1e9 * after:.3g},{ours:.9e},{theirs:.9e},"
+                        f"{1e3 * (ours - finals[row]):.4f},{1e3 * (theirs - ours):.4f}")
+    (folder / "transient_steps.csv").write_text("\n".join(rows) + "\n")
+
+    step_worst = [agreement(transistor[:, column], model[:, column])
+                  for column in range(len(TRANSIENT_READS))]
+    print(f"transient_tone_mv = {1e3 * tone_worst:.4f}")
+    for after, worst in zip(TRANSIENT_READS, step_worst):
+        print(f"transient_{round(1e9 * after)}ns_mv = {1e3 * worst:.4f}")
+    print(f"transient_mv = {1e3 * max(tone_worst, step_worst[-1]):.4f}")
+
+
 def environment(name):
     value = os.environ.get(name)
     if not value:
@@ -478,7 +710,7 @@ def environment(name):
 
 def main():
     parser = argparse.ArgumentParser(description="neesa model bench")
-    parser.add_argument("figure", choices=("agreement", "sndr"))
+    parser.add_argument("figure", choices=("agreement", "sndr", "transient"))
     parser.add_argument("--cycles", type=int, action="append",
                         help=f"tone cycles in {SAMPLES} samples (default {TONE_CYCLES})")
     arguments = parser.parse_args()
@@ -489,10 +721,14 @@ def main():
         netlist = environment("SIGNOFF_NETLIST")
         corner = environment("SIGNOFF_CORNER")
         vdd = float(environment("SIGNOFF_VDD"))
-        periods, transistor, parameters, delays = block_runs(folder, header, netlist, corner, vdd)
+        transient = arguments.figure == "transient"
+        periods, transistor, parameters, delays, wave = block_runs(folder, header, netlist, corner, vdd,
+                                                                   transient)
         report_parameters(parameters, delays)
         if arguments.figure == "agreement":
             bench_agreement(folder, periods, transistor)
+        elif transient:
+            bench_transient(folder, periods, parameters, wave)
         else:
             bench_sndr(folder, arguments.cycles or [TONE_CYCLES])
     except ModelError as error:

@@ -1,4 +1,4 @@
-neesa model blocks: 20 MS/s levels, settled levels, steps, tracking delay against level
+neesa model blocks: 20 MS/s levels, settled levels, ramps, steps, tracking delay against level
 .include benches/fixture_loop.spice
 
 * tracked charge probe, noiseless: (plate_p - xn) - (plate_n - xp)
@@ -17,7 +17,7 @@ etrack track track_p xp xring.xsampler.plate_n 1
 let index = 0
 let count = length(levels)
 tran 0.1n $&const.stop_time
-linearize v(vdd) v(vcm) v(clk) v(sigp) v(sign) v(outp) v(outn) v(xring.f1e) v(xring.f2) v(f2e)
+linearize v(vdd) v(vcm) v(clk) v(sigp) v(sign) v(outp) v(outn) v(xring.f1e) v(xring.f2) v(f2e) v(track)
 let held = v(outp) - v(outn)
 let input = v(sigp) - v(sign)
 let common = (v(outp) + v(outn))/2 - v(vcm)
@@ -26,9 +26,10 @@ let f1e = v(xring.f1e)
 let f2 = v(xring.f2)
 let f2e_phase = v(f2e)
 let supply = v(vdd)
+let tracked = v(track)
 set wr_singlescale
 set wr_vecnames
-wrdata transient.txt held input common clock f1e f2 f2e_phase supply
+wrdata transient.txt held input common clock f1e f2 f2e_phase supply tracked
 setplot tran1
 let sense_p_wave = v(outp) - v(cmc)
 let sense_n_wave = v(outn) - v(cmc)
@@ -74,5 +75,7 @@ while const.index < const.count
   wrdata $name transfer_real transfer_imag
   let const.index = const.index + 1
 end
+
+* further runs come from benches/model.py, which writes them below this line
 .endc
 .end

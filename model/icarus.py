@@ -13,7 +13,8 @@ TESTBENCH = HERE / "tb_neesa.sv"
 PROBLEM = re.compile(r"(?<![\w/.-])(error|fatal)(?![\w/.-])", re.IGNORECASE)
 
 PARAMETER_KEYS = ("gain", "offset_v", "cubic_per_v2", "previous", "start_share", "slew_v_per_s",
-                  "tau_s", "noise_v", "t_sample_s", "t_hold_s", "t_release_s", "t_f2e_lead_s")
+                  "tau_s", "knee_share", "noise_v", "t_sample_s", "t_hold_s", "t_release_s",
+                  "t_f2e_lead_s")
 
 Record = namedtuple("Record", "period sample_time_s tracked_v held_v")
 

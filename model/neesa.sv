@@ -16,12 +16,12 @@ module neesa #(
   timeprecision 1fs;
 
   localparam integer HISTORY = 8192;
-  localparam integer KEYS = 13;
+  localparam integer KEYS = 14;
   localparam real SETTLED_V = 1e-9;
 
   // parameters from the file
   real gain, offset_v, cubic_per_v2, previous, start_share;
-  real slew_v_per_s, tau_s, noise_v;
+  real slew_v_per_s, tau_s, knee_share, noise_v;
   real t_sample_s, t_hold_s, t_release_s, t_f2e_lead_s;
   integer delay_points;
   real delay_level[$];
@@ -64,6 +64,7 @@ module neesa #(
       10: key_name = "t_release_s";
       11: key_name = "t_f2e_lead_s";
       12: key_name = "delay_points";
+      13: key_name = "knee_share";
       default: key_name = "";
     endcase
   endfunction
@@ -182,6 +183,7 @@ module neesa #(
     t_hold_s = setting[9];
     t_release_s = setting[10];
     t_f2e_lead_s = setting[11];
+    knee_share = setting[13];
 
     // limits
     if (setting[12] < 1.0 || setting[12] != $floor(setting[12]))
@@ -195,6 +197,8 @@ module neesa #(
       $fatal(1, "neesa: %s line %0d: slew_v_per_s must be positive", file, setting_line[5]);
     if (tau_s <= 0.0)
       $fatal(1, "neesa: %s line %0d: tau_s must be positive", file, setting_line[6]);
+    if (knee_share < 0.0 || knee_share >= 1.0)
+      $fatal(1, "neesa: %s line %0d: knee_share must lie in [0, 1)", file, setting_line[13]);
     if (noise_v < 0.0)
       $fatal(1, "neesa: %s line %0d: noise_v must not be negative", file, setting_line[7]);
     for (index = 8; index < 12; index++)
@@ -380,12 +384,13 @@ module neesa #(
   bit settled = 1'b1;
   event motion;
 
-  // the slew runs until the distance left is slew*tau, then the tail decays with tau
+  // the slew runs until knee_share of the distance is left, then the tail decays with tau; the
+  // knee is not slew*tau, because tau is the slow tail's and the transistors slew far closer in
   task start_motion(input real origin, input real destination, input bit limited);
     real distance, size, knee;
     distance = destination - origin;
     size = distance < 0.0 ? -distance : distance;
-    knee = slew_v_per_s * tau_s;
+    knee = knee_share * size;
     motion_target = destination;
     motion_knee_s = $realtime;
     motion_tail = distance;

@@ -16,7 +16,7 @@ MEASURE = 49.9e-9
 NO_LAG = [(0.0, 1e-15)]
 
 BASE = dict(gain=1.0, offset_v=0.0, cubic_per_v2=0.0, previous=0.0, start_share=0.0,
-            slew_v_per_s=1e12, tau_s=1e-11, noise_v=0.0, t_sample_s=0.35e-9, t_hold_s=1.5e-9,
+            slew_v_per_s=1e12, tau_s=1e-11, knee_share=0.5, noise_v=0.0, t_sample_s=0.35e-9, t_hold_s=1.5e-9,
             t_release_s=0.6e-9, t_f2e_lead_s=0.5e-9, delay=NO_LAG)
 
 
@@ -145,20 +145,18 @@ def test_invalid_output_is_caught(tmp_path, old, new, signal):
 
 # hold settling
 
-def settled_value(origin, target, elapsed, slew, tau):
+def settled_value(origin, target, elapsed, slew, tau, knee_share):
     distance = target - origin
-    knee = slew * tau
-    if abs(distance) <= knee:
-        return target - distance * math.exp(-elapsed / tau)
+    knee = knee_share * abs(distance)
     slew_time = (abs(distance) - knee) / slew
     if elapsed < slew_time:
         return origin + math.copysign(slew * elapsed, distance)
     return target - math.copysign(knee, distance) * math.exp(-(elapsed - slew_time) / tau)
 
 
-@pytest.mark.parametrize("after_hold_s", [2e-9, 6e-9])
+@pytest.mark.parametrize("after_hold_s", [2e-9, 6e-9, 9e-9])
 def test_settling_matches_closed_form(tmp_path, vvp, after_hold_s):
-    values = params(start_share=0.5, slew_v_per_s=1e8, tau_s=2e-9)
+    values = params(start_share=0.5, slew_v_per_s=1e8, tau_s=2e-9, knee_share=0.02)
     levels = [0.4 * (-1) ** period for period in range(8)]
     pwl = [(0.0, levels[0])]
     for period in range(7):
@@ -168,7 +166,7 @@ def test_settling_matches_closed_form(tmp_path, vvp, after_hold_s):
                          tmp_path / "settle.out", vvp=vvp)
     for record in records:
         previous = levels[record.period - 1] if record.period > 0 else 0.0
-        expected = settled_value(0.5 * previous, levels[record.period], after_hold_s, 1e8, 2e-9)
+        expected = settled_value(0.5 * previous, levels[record.period], after_hold_s, 1e8, 2e-9, 0.02)
         assert record.tracked_v == pytest.approx(levels[record.period], abs=1e-9)
         assert record.held_v == pytest.approx(expected, abs=1e-6)
 
@@ -208,18 +206,20 @@ def replace_line(key, text):
 CASES = {
     "missing key": (lambda lines: [line for line in lines if not line.startswith("tau_s ")],
                     r"key tau_s missing"),
-    "repeated key": (lambda lines: lines + ["gain 1.0"], r"line 16: key gain repeated from line 2"),
-    "unknown key": (lambda lines: lines + ["gian 1.0"], r"line 16: unknown key gian"),
+    "repeated key": (lambda lines: lines + ["gain 1.0"], r"line 17: key gain repeated from line 2"),
+    "unknown key": (lambda lines: lines + ["gian 1.0"], r"line 17: unknown key gian"),
     "not a number": (replace_line("offset_v", "offset_v 0.1x"), r"line 3: value of offset_v is not a finite number"),
     "nan": (replace_line("gain", "gain nan"), r"line 2: value of gain is not a finite number"),
     "infinite": (replace_line("previous", "previous 1e999"), r"line 5: value of previous is not a finite number"),
     "two values": (replace_line("gain", "gain 1.0 2.0"), r"line 2: key gain takes one value"),
     "delay count": (replace_line("delay_points", "delay_points 2"), r"1 delay lines for delay_points 2"),
     "delay levels": (lambda lines: replace_line("delay_points", "delay_points 2")(lines) + ["delay 0.0 1e-9"],
-                     r"line 16: delay level 0 does not exceed"),
+                     r"line 17: delay level 0 does not exceed"),
     "zero tau": (replace_line("tau_s", "tau_s 0"), r"line 8: tau_s must be positive"),
     "negative slew": (replace_line("slew_v_per_s", "slew_v_per_s -1e8"), r"slew_v_per_s must be positive"),
-    "zero delay": (replace_line("delay", "delay 0.0 0.0"), r"line 15: delay must be positive"),
+    "zero delay": (replace_line("delay", "delay 0.0 0.0"), r"line 16: delay must be positive"),
+    "knee at the step": (replace_line("knee_share", "knee_share 1"), r"line 9: knee_share must lie in \[0, 1\)"),
+    "negative knee": (replace_line("knee_share", "knee_share -0.01"), r"line 9: knee_share must lie in \[0, 1\)"),
 }
 
 
