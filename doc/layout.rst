@@ -29,9 +29,10 @@ of every drawn cell in every locked row. The clock generator and the bias block 
        the eight transmission gates below them, nfet row at the bottom and pfet row above it
      - cm_error, within +-10 mV
    * - sampler
-     - 55.7 by 86.3
+     - 55.7 by 92.7
      - The 4 by 4 capacitor array common-centroid as in the schematic's map inside a ring of 20
-       dummy units on vss, top plates on met4 in the gaps, bottom plates on met2 and met1; the
+       dummy units on vss, top plates on met4 in the gaps (xp's tracks are xn's turned or mirrored),
+       bottom plates on met2 and met1; the
        switches below, the p half on the right and the n half mirrored, with the always-off
        cancelling switches outermost
      - cs_mismatch, within +-5 fF
@@ -64,3 +65,71 @@ node, which cost 11 degrees of sampling-phase margin until the F1e gates were do
 sampler the feedback gates' strips couple each output to its own summing node by
 27 fF, which the always-off cancelling switches balance with an equal coupling to the other
 output (see the design notes).
+
+Summing-node balance
+--------------------
+In hold xp and xn are virtual grounds, so any difference in their capacitance to a rail turns an
+input common-mode error into offset, and any difference to a clock line that moves after F1e
+falls is offset in every channel. In the sampler xp's met4 tracks are xn's turned by 180
+degrees (the interior column and the ring gap) or mirrored (the side track and the exit), so both
+summing nodes pass the same kinds of units and the same length of ring. The feedback, cancelling
+and flip gates below the array are mirror images, so every clock line meets both summing nodes
+alike. The figures below are the Cw elements of the Magic
+extraction written by ``signoff extract signoff/sampler.toml sampler`` at the commit that drew
+the balanced routes, summed between each pair of nets, in fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - vss
+     - vdd
+     - f1
+     - f1b
+     - f1e
+     - f1eb
+     - f2
+     - f2b
+   * - xp
+     - 10.585
+     - 3.761
+     - 0
+     - 0
+     - 1.624
+     - 2.104
+     - 0
+     - 0.031
+   * - xn
+     - 11.140
+     - 3.761
+     - 0
+     - 0
+     - 1.624
+     - 2.104
+     - 0
+     - 0.031
+   * - plate_p
+     - 22.970
+     - 3.403
+     - 1.868
+     - 4.030
+     - 0.054
+     - 0.148
+     - 1.330
+     - 1.796
+   * - plate_n
+     - 17.416
+     - 3.403
+     - 1.868
+     - 4.030
+     - 0.054
+     - 0.148
+     - 1.330
+     - 1.796
+
+xp and xn differ by 0.56 fF to vss and by less than 0.001 fF to vdd and to every clock line,
+within the 1 fF and 0.1 fF that the offset allows. plate_p still carries 5.6 fF more to vss than
+plate_n, from its longer bottom-plate lines. The plates are driven by the input source in
+tracking and by the outputs in hold, so that difference costs settling, not charge. The route
+from the sampler to the OTA is not drawn yet, so circuits/neesa.spice gives xp and xn an equal
+5 fF estimate.
