@@ -29,6 +29,7 @@ RAMP_LEAD = 10e-9
 FROZEN_READ = 1e-9
 SAMPLE_GUARD = 0.5e-9
 TAIL_WINDOW = (2e-3, 2e-4)
+SLOW_KNEE = 0.05
 KNEE_ITERATIONS = 50
 DELAY_LEVELS = np.round(np.linspace(-0.6, 0.6, 13), 3)
 PROBE_FREQUENCY = 5e5
@@ -100,6 +101,8 @@ def schedule(transient=False):
         add("fast", PERIOD, level)
     for level in LEVELS:
         add("settled", SETTLED_PERIOD, level)
+    # a ramp that comes in late in a hold moves its held value, so the ramps follow a spare period
+    add("spare", PERIOD, LEVELS[-1])
     for slope in RAMP_SLOPES:
         add("ramp", PERIOD, 0.0, RAMP_LEAD, slope)
     # the first step's level comes in after the last ramp's frozen charge is read
@@ -396,6 +399,15 @@ def step_response(wave, period, previous_held, t_hold):
     # the knee is where the slew line meets the tail taken back from the window
     def tail(time):
         return top * step * math.exp(-(time - tail_start) / tau)
+
+    # at the cold corners a slower part follows the slew, and the tail taken back lies above the
+    # slew line over the whole step; the knee is then put where the old fit window began
+    if tail(0.0) >= distance:
+        if (tail_start - (1 - SLOW_KNEE) * distance / slew) / tau > 100:
+            raise ModelError(f"the tail at {start:.4g} s is too far from the end of slewing")
+        origin = final - math.copysign(distance, final - held[0])
+        return {"start_share": origin / previous_held, "slew_v_per_s": slew, "tau_s": tau,
+                "knee_share": SLOW_KNEE}
 
     knee_time = (distance - top * step) / slew
     for _ in range(KNEE_ITERATIONS):

@@ -95,7 +95,7 @@ Pins
      - Source or load
    * - inp, inn
      - input
-     - 1.2 Vpp differential about vcm
+     - 1.2 Vpp differential, common mode within 50 mV of vcm
      - 100 ohm in each leg
    * - outp, outn
      - output
@@ -118,8 +118,8 @@ Pins
      - current source from vdd
    * - vcm
      - input
-     - 0.9 V
-     - reference source
+     - 0.9 V, within 30 mV
+     - shared reference
    * - vdd, vss
      - supply
      - 1.7 to 1.9 V
@@ -227,8 +227,8 @@ where x(ts) is the tracked input at the sampling instant ts, y(k-1) the previous
 n(k) a normal draw of rms noise_v from a fixed seed. The tracked input lags the input by a delay
 that depends on its level, tau(x), which stands for the input gates' signal-dependent resistance,
 so x(ts) solves x(ts) = x_in(ts - tau(x(ts))). In hold the output starts from a share of the previous
-held value, slews at a limited rate and then settles with one time constant. In tracking it
-returns to vcm.
+held value and slews at a limited rate until knee_share of the step is left, then settles with the
+tail's time constant. In tracking it returns to vcm.
 
 .. list-table:: Model ports
    :header-rows: 1
@@ -268,8 +268,11 @@ so that one compiled simulation serves every run. ``make model`` compiles both.
      - least-squares fit to nine levels in alternating order, each held for 75 ns
    * - delay (13 levels)
      - phase of the tracked charge at 500 kHz with the clock frozen in tracking, at each level
-   * - slew_v_per_s, tau_s, start_share
-     - holds after full-scale steps, the error's fall from 60 % to 40 % and from 5 % to 0.5 %
+   * - slew_v_per_s, start_share
+     - holds after full-scale steps, the error's fall from 60 % to 40 % of the step
+   * - tau_s, knee_share
+     - the same holds, the tail's fall from 0.2 % to 0.02 % of the step, and the share of the
+       step left where the slew line meets that tail
    * - noise_v
      - the noise bench's deck at the corner, .noise in both phases plus 2kT/CS
    * - t_sample_s, t_hold_s, t_release_s, t_f2e_lead_s

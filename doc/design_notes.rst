@@ -343,9 +343,109 @@ the error's fall from 5 % to 0.5 % of the step. A finer window (to 0.05 %) also 
 part of the settling, which leaves less than 0.01 mV at the end of a 20 MS/s hold, and failed
 outright on the faulted sampler below, whose hold still drifts 50 ns after the step.
 
+Phase margin over the vcm tolerance
+-----------------------------------
+With vcm at 0.93 V the extracted core gave 58.3 degrees of sampling margin at slow_cold (at
++-0.6 V), and without the next stage's load (its switch held open, next_stage = 0 in
+benches/next_stage.spice) the hold margin at 0.9 V was 63.0 degrees (``signoff sim
+signoff/neesa.toml stability --corner slow_cold --at vcm=0.93`` and ``--at next_stage=0``, with
+the OTA, CMFB and sampler extracted). The F1e and flip gates sit at the output common mode, where
+the pfet_01v8 is off at slow_cold, so the nfet alone sets their resistance and its pole with the
+sampling capacitor moves toward the crossover as vcm rises. On the schematic at slow_cold, the
+F1e nfet at 96 um raised the sampling margin at 0.93 V from 58.6 to 66.5 degrees, and the flip
+nfet at 80 um as well raised the hold margin at 0.93 V from 62.9 to 70.4 degrees and the unloaded
+hold margin from 60.7 to 67.3 degrees. The same pair of changes left the function bench at
+0.45 mV (slow_cold), gain error at 0.057 % (slow_cold), noise at 235 uV (slow_hot) and sfdr at
+61.6 dB (slow_cold), all on the schematic. Both changes were kept, the always-off cancelling
+switches follow the F1e gates, and the clock generator's loads in benches/clkgen.sp follow both.
+The f1e load now matches the f1eb load, so the F1e skew at typical fell from 45 to 24 ps with
+the same drivers (schematic).
+
+The specified load over vcm
+---------------------------
+The next stage's far-plate switch is the specification's nfet_01v8 with its source at vcm. The
+function bench was run on the schematic at every corner with vcm at 0.85, 0.87, 0.93 and 0.95 V
+(``signoff sim signoff/neesa.toml function --schematic --corner ... --at vcm=...``). The IP's own
+output stayed within 3.1 mV of the input everywhere (1.46 mV at 0.93 V and 3.09 mV at 0.95 V,
+slow_cold). The value the load took stayed within 0.9 mV at every corner but slow_cold, where the
+switch barely conducts. There it was 0.81 mV off at 0.92 V, 2.23 mV at 0.925 V, 8.19 mV at 0.93 V
+and 142 mV at 0.95 V. The IP's own output is therefore the project's row function_vcm, and the
+datasheet states the vcm range for the specified load.
+
+Model settling after slewing
+----------------------------
+The model's time constant was fitted on the error's fall from 5 % to 0.5 % of the step, which
+straddles the end of slewing, so at slow_hot it came out 0.32 ns against 0.66 ns at typical, and
+5 ns into the hold the model was 119 mV from final where the transistors were 41 mV. The bench now
+fits the time constant on the tail, from 0.2 % to 0.02 % of the step, and finds the knee where the
+slew line meets that tail taken back in time, so the model slews to the knee and then settles with
+the tail's time constant. The step with the slower tail gives both the time constant and the
+knee. The sampling instant comes from a rising and a falling input ramp through zero, whose frozen
+charges give the instant at which F1e froze them. The new model_transient bench runs the sfdr
+bench's 64-sample tone and full-scale steps of both signs, read 5, 8 and 14 ns into the hold, on
+its own transistors and on the model. At typical it gave 0.17 mV for the tone, 0.08 mV at 14 ns,
+0.03 mV at 8 ns and 7.2 mV at 5 ns, where the knee still moves fast (``signoff sim
+signoff/neesa.toml model_transient --corner typical``, extracted core before the balanced sampler,
+8.7 CPU minutes). The figures at every corner of the row are in the README's table.
+
+The tests of benches/model.py use synthetic waveforms with known slew, knee, tail, tracking delay
+and held values, with unequal values in both orders where a worst is taken. Each of these single
+mutations of a copy of benches/model.py was run against tests/test_model_bench.py and
+tests/test_model.py, and each made a test fail:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mutation
+     - Failing test
+   * - least slew replaced by the greatest
+     - test_step_parameters_take_the_slowest_slew_and_the_slower_tail
+   * - slower tail replaced by the faster
+     - test_step_parameters_take_the_slowest_slew_and_the_slower_tail
+   * - tracking delay doubled
+     - test_tracking_delays_of_a_known_single_pole
+   * - noise doubled
+     - test_noise_parameter_is_in_volts
+   * - held value read 5 ns late
+     - test_held_value_is_read_at_the_end_of_the_hold
+   * - F1e read on its rising edge
+     - test_clock_timing_reads_the_falling_f1e_and_the_f2_edges
+   * - previous-sample column reordered
+     - test_level_fit_takes_each_previous_held_value_in_order
+   * - slew line's sign swapped at the knee
+     - test_step_response_of_a_known_slew_knee_and_tail
+
+No mutation of this set survives. The level order of the transfer test is read from
+benches/transfer.sp itself.
+
+Measurement tests
+-----------------
+The measurements of the transfer, stability, clkgen, function and offset benches are tested
+against known answers in tests/test_measurements.py. Each test joins the bench's own .tran,
+.save, .meas and .control lines, read from the bench as written, to a netlist in tests/cases
+that drives the same nodes and elements with ideal sources, and runs it in ngspice 45. The
+expected figures are computed by hand: a bowed gain over the nine symmetric levels, held errors
+with the worse reading at the end of the hold in one case and at the fall of f2e in the other,
+pulse clocks with known crossings in two orders, and a two-pole loop whose margin changes with
+the input, the phase and the mode. A common mode more than 20 mV from vcm, an operating point off
+its transient and a missing node must each leave the figures unprinted or raise an ngspice
+error. 36 single mutations of copies of the five benches were each caught, among them gain error
+or INL doubled, the output sign swapped, held values one period late, the worse held reading
+replaced by the better, the load read on the rising edge of f2e, the loop modes or the loop sign
+swapped, the greatest margin kept instead of the least, f1e read on its rising edge and the skew
+taken from the better edge.
+
+Two weaknesses were found and left as they are. When every operating-point gate of the stability
+bench fails, it still prints its start value of 1000 degrees, and the function bench prints
+3000 mV when the load readings fail, from the start values of its error vectors. In both cases
+the failed measures put ngspice errors in the log, and signoff voids any run with an ngspice
+error, so neither figure is judged.
+
 Planted faults
 --------------
-Four faults are planted by CI, each as a patch to a copy of the project.
+Four faults are planted by CI, each as a patch to a copy of the project. The figures below come
+from the faulted copies, at every corner of the row that catches each fault, with the OTA, CMFB
+and sampler as their extractions.
 
 .. list-table::
    :header-rows: 1
@@ -353,39 +453,41 @@ Four faults are planted by CI, each as a patch to a copy of the project.
    * - Fault
      - Slip
      - Caught by
-     - Figure it moves
+     - Faulted figure
    * - f1e_late
      - F1e and F1eb taken after the last F1 delay, so the summing nodes are released after the
        input gates
      - spec:function_typical
-     - held error, up from under 1 mV
-   * - ota_cascode_bias
-     - the pmos cascode gates tied to vss instead of vbpc, in circuits/ota.spice and in
-       layout/ota.py (a met3 strap from the gate bar to the vss tap, with the vbpc port left on a
-       met1 island), the GDS rebuilt
+     - held error 38.35 mV at typical, against 0.89 mV on the design and the 5.1 mV limit
+   * - ota_pair_crossed
+     - the input pair's drains crossed, inp onto foldp and inn onto foldn, in circuits/ota.spice
+       and in layout/ota.py, the GDS rebuilt
      - spec:gain_error
-     - gain error 2.85 % at typical on the extraction, against 0.10 % and the 0.6 % limit
+     - 99.14 % at typical, 99.40 % at fast_cold and 99.14 % at fast_hot, against 0.6 %. At
+       slow_cold and slow_hot the common-mode gate voids the run, because the latched outputs
+       leave their common mode more than 20 mV from vcm, so the row fails there too.
    * - sampler_missing_via
      - no via3 under the top plate of one xcap_p unit (r2c3) in layout/sampler.py, the GDS
        rebuilt
      - lvs of signoff/sampler.toml
-     - the unit's top plate becomes a net of its own
+     - the unit's top plate is a net of its own, and lvs fails
    * - sampler_pmos
      - the pfet_01v8 half of both input gates left out, in circuits/sampler.spice and in
        layout/sampler.py (the f1b gate track kept as a stub for the port), the GDS rebuilt
      - spec:model_sndr
-     - model SNDR 25.4 dB at slow_hot on the extraction, against 63.8 dB and the 50 dB limit
+     - 24.96 dB at slow_hot, against 63.93 dB on the design and the 50 dB limit
 
-With its gate at 0 V the cascode runs in triode and the OTA's gain collapses, so every held value
-falls short of the input by nearly the same fraction (the held error at typical is 17.8 mV). INL
-stays at 0.83 mV, because the loss is nearly level-independent.
+The crossed pair turns the OTA's differential gain negative, so the tracking loop latches and every
+held value sits near -1.8 V whatever the input. It replaced a fault that tied the pmos cascode
+gates to vss, which moved gain error to only 0.28 to 1.06 % over the corners and so was caught at
+two of five corners by at most 1.8 times the limit.
 
 With the nfet_01v8_lvt alone the input gate cannot take a leg to 1.2 V at slow_hot, because its
-gate is 1.7 V and its threshold rises with the source. In the model bench's settled levels the
-held value at +-0.6 V falls 29 mV short, and at the top of the swing the tracking delay grows to
-21 ns against 0.7 ns. The fit turns this into a cubic term of -37 mV at 0.6 V, so the model's
-third harmonic sets its SNDR (``signoff sim signoff/neesa.toml model_sndr --corner slow_hot`` on a
-patched copy).
+gate is 1.7 V and its threshold rises with the source, so the tracking delay grows to about 21 ns
+at the top of the swing against 0.7 ns. The faulted delay table, not the fitted cubic term, sets
+the model's SNDR. Finding D6 of the design review (Review of the drawn core) gives 25.35 dB with the
+faulted delay table alone and 36.02 dB with the faulted level fit alone. Those two runs were not
+repeated here.
 
 Schematic against extraction
 ----------------------------

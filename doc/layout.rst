@@ -29,7 +29,7 @@ of every drawn cell in every locked row. The clock generator and the bias block 
        the eight transmission gates below them, nfet row at the bottom and pfet row above it
      - cm_error, within +-10 mV
    * - sampler
-     - 55.7 by 92.7
+     - 55.7 by 92.3
      - The 4 by 4 capacitor array common-centroid as in the schematic's map inside a ring of 20
        dummy units on vss, top plates on met4 in the gaps (xp's tracks are xn's turned or mirrored),
        bottom plates on met2 and met1; the
@@ -63,20 +63,26 @@ Extraction
 The extraction is capacitance only. The OTA carries 620 fF of wiring, about 92 fF on each fold
 node, which cost 11 degrees of sampling-phase margin until the F1e gates were doubled. In the
 sampler the feedback gates' strips couple each output to its own summing node by
-27 fF, which the always-off cancelling switches balance with an equal coupling to the other
+35 fF, which the always-off cancelling switches balance with an equal coupling to the other
 output (see the design notes).
 
 Summing-node balance
 --------------------
 In hold xp and xn are virtual grounds, so any difference in their capacitance to a rail turns an
 input common-mode error into offset, and any difference to a clock line that moves after F1e
-falls is offset in every channel. In the sampler xp's met4 tracks are xn's turned by 180
-degrees (the interior column and the ring gap) or mirrored (the side track and the exit), so both
-summing nodes pass the same kinds of units and the same length of ring. The feedback, cancelling
-and flip gates below the array are mirror images, so every clock line meets both summing nodes
-alike. The figures below are the Cw elements of the Magic
-extraction written by ``signoff extract signoff/sampler.toml sampler`` at the commit that drew
-the balanced routes, summed between each pair of nets, in fF:
+falls is offset in every channel. xp runs in the left interior column gap, the top ring gap and
+the right ring gap, and xn in their images turned by 180 degrees or mirrored about the axis, so
+both summing nodes pass the same kinds of units and the same length of ring and leave at mirrored
+points. The switches below are mirror images, so every clock line meets xp and xn alike. xp passes
+its own units where xn passes xp's, which left xp 0.55 fF lower to vss, so xp's bottom ring track
+runs 4.5 um past its column. plate_n carries a spine and a centre line across the full width, and
+lines under its top and bottom pairs, because plate_p's two row lines joining the corner units
+would otherwise give plate_p 5.6 fF more to vss.
+
+The figures below are printed by ``python3 balance/balance.py build/extracted/sampler.spice``
+from the Magic extraction that ``signoff extract signoff/sampler.toml sampler`` writes, summing
+the Cw elements between each pair of nets, in fF. Before is the first drawn sampler against its
+own schematic.
 
 .. list-table::
    :header-rows: 1
@@ -90,8 +96,26 @@ the balanced routes, summed between each pair of nets, in fF:
      - f1eb
      - f2
      - f2b
+   * - xp, before
+     - 14.574
+     - 3.783
+     - 0
+     - 0
+     - 0.899
+     - 2.109
+     - 0
+     - 0.031
+   * - xn, before
+     - 5.843
+     - 3.783
+     - 0
+     - 0
+     - 0.899
+     - 2.109
+     - 0
+     - 0.031
    * - xp
-     - 10.585
+     - 10.944
      - 3.761
      - 0
      - 0
@@ -100,7 +124,7 @@ the balanced routes, summed between each pair of nets, in fF:
      - 0
      - 0.031
    * - xn
-     - 11.140
+     - 10.975
      - 3.761
      - 0
      - 0
@@ -109,7 +133,7 @@ the balanced routes, summed between each pair of nets, in fF:
      - 0
      - 0.031
    * - plate_p
-     - 22.970
+     - 22.115
      - 3.403
      - 1.868
      - 4.030
@@ -118,7 +142,7 @@ the balanced routes, summed between each pair of nets, in fF:
      - 1.330
      - 1.796
    * - plate_n
-     - 17.416
+     - 22.284
      - 3.403
      - 1.868
      - 4.030
@@ -127,9 +151,8 @@ the balanced routes, summed between each pair of nets, in fF:
      - 1.330
      - 1.796
 
-xp and xn differ by 0.56 fF to vss and by less than 0.001 fF to vdd and to every clock line,
-within the 1 fF and 0.1 fF that the offset allows. plate_p still carries 5.6 fF more to vss than
-plate_n, from its longer bottom-plate lines. The plates are driven by the input source in
-tracking and by the outputs in hold, so that difference costs settling, not charge. The route
-from the sampler to the OTA is not drawn yet, so circuits/neesa.spice gives xp and xn an equal
-5 fF estimate.
+xp and xn differ by 0.03 fF to vss and by nothing measurable to vdd and to every clock line,
+within the 1 fF and 0.1 fF that the offset allows. The doubled feedback nfets raised each output's
+coupling to its own summing node from 27 to 35.1 fF, which the cancelling switches match with
+34.5 fF to the other output. The route from the sampler to the OTA is not drawn yet, so
+circuits/neesa.spice gives xp and xn an equal 5 fF estimate.

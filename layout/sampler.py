@@ -74,7 +74,7 @@ for r in range(1, 5):
     for c in range(1, 5):
         units[f"r{r}c{c}"], _ = unit_plates(c, 5 - r)
 
-# dummy top plates are pulled 1 um back from the ring gap, because xp runs there beside them
+# dummy top plates are pulled 1 um back from the ring gap, because xp and xn run there beside them
 dummies = []
 PULL = 1.0
 for row in range(6):
@@ -169,8 +169,11 @@ def bridge(left, right):
 
 
 # xp's tracks are xn's turned by 180 degrees (interior column and ring gap) or mirrored (side and exit),
-# so both summing nodes pass the same kinds of units and the same length of ring
+# so both summing nodes pass the same kinds of units and the same length of ring. xp's bottom track
+# runs on past its column, because xp passes its own units where xn passes xp's and came out 0.55 fF
+# lower to vss without it.
 xn_column, xp_column = column_gap[0], column_gap[2]
+XP_TRIM = 4.5
 
 # xn: the left interior column, the top ring gap and the right side, centre units bridged across the axis
 vertical("met4", xn_column, Y[1], gap_high)
@@ -185,7 +188,7 @@ bridge("r3c2", "r3c3")
 
 # xp: the right interior column, the bottom ring gap and the left side, edge pairs bridged across the axis
 vertical("met4", xp_column, gap_low, Y[4])
-horizontal("met4", side_low, xp_column, gap_low)
+horizontal("met4", side_low, xp_column + XP_TRIM, gap_low)
 xp_exit = vertical("met4", side_low, TOP_JOG, gap_high)
 for name in ("r1c3", "r4c3", "r2c4", "r3c4"):
     stub(xp_column, name)
@@ -237,6 +240,9 @@ for row in (2, 3):
     via1_column(plate_p_x, Y[row] - 1.0, Y[row] + 1.0)
 
 # plate_n: pair columns and rows at their inner ends, a line through the centre
+# the spine, the full-width centre line and the lines under the top and bottom pairs give plate_n as
+# much capacitance to vss as plate_p's row lines give plate_p
+PAIR_LINE = 5.0
 top_pair = units["r1c2"].bottom
 bottom_pair = units["r4c2"].top
 via2_column(plate_n_x, top_pair + 0.3, top_pair + 2.0)
@@ -245,9 +251,11 @@ via2_column(plate_n_x, bottom_pair - 2.0, bottom_pair - 0.3)
 via1_column(plate_n_x, bottom_pair - 2.0, bottom_pair - 0.3)
 via2_row(plate_n_y, units["r2c1"].right - 2.0, units["r2c1"].right - 0.3)
 via2_row(plate_n_y, units["r2c4"].left + 0.3, units["r2c4"].left + 2.0)
-vertical("met1", plate_n_x, bottom_pair - 2.0, top_pair + 2.0, 0.16)
-horizontal("met2", units["r2c1"].right - 2.0, units["r2c4"].left + 2.0, plate_n_y, 0.2)
+vertical("met1", plate_n_x, bottom_pair - 2.0, line_top, 0.16)
+horizontal("met2", tab_left, tab_right, plate_n_y, 0.2)
 via1(plate_n_x, plate_n_y)
+for y in (top_pair + 0.6, bottom_pair - 0.6):
+    horizontal("met2", units["r1c2"].left - PAIR_LINE, units["r1c3"].right + PAIR_LINE, y, 0.2)
 
 # plates leave down their spines, mirrored about the axis, then met2 to the switch columns
 plate_exit = {}

@@ -162,6 +162,27 @@ def test_step_response_of_a_known_slew_knee_and_tail(sign):
     assert response["knee_share"] == pytest.approx(0.02, rel=1e-3)
 
 
+def test_step_response_puts_the_knee_at_five_percent_when_the_tail_misses_the_slew_line():
+    period = model.Period(0.0, 100e-9, 25e-9, 0.6)
+    wave = step_wave(period, 2.5e-9, **{**STEP, "knee": 0.05, "tau": 3e-9})
+
+    # below 0.5 % of the distance the error falls with 1 ns instead of 3 ns
+    elapsed = wave["time"] - 27.5e-9
+    distance = 0.7
+    knee_time = 0.95 * distance / 1.5e8
+    slow = 0.05 * distance * np.exp(-(elapsed - knee_time) / 3e-9)
+    turn = knee_time + 3e-9 * math.log(10)
+    fast = 0.005 * distance * np.exp(-(elapsed - turn) / 1e-9)
+    late = elapsed > turn
+    wave["held"] = np.where(late, 0.6 - fast, wave["held"])
+    assert np.all(np.abs(wave["held"][~late & (elapsed > knee_time)] - (0.6 - slow[~late & (elapsed > knee_time)])) < 1e-9)
+
+    response = model.step_response(wave, period, -0.6, 2.5e-9)
+    assert response["tau_s"] == pytest.approx(1e-9, rel=1e-2)
+    assert response["knee_share"] == model.SLOW_KNEE
+    assert response["slew_v_per_s"] == pytest.approx(1.5e8, rel=1e-3)
+
+
 def test_step_response_reads_from_the_hold_start():
     period = model.Period(0.0, 100e-9, 25e-9, 0.6)
     wave = step_wave(period, 2.5e-9, **STEP)
