@@ -444,8 +444,9 @@ error, so neither figure is judged.
 Planted faults
 --------------
 Four faults are planted by CI, each as a patch to a copy of the project. The figures below come
-from the faulted copies, at every corner of the row that catches each fault, with the OTA, CMFB
-and sampler as their extractions.
+from the faults check of ``signoff run signoff/neesa.toml`` (and of signoff/sampler.toml for the
+via) at the commit that wrote this table, which runs each faulted copy at every corner of the row
+that catches it, with the OTA, CMFB and sampler as their extractions.
 
 .. list-table::
    :header-rows: 1
@@ -458,12 +459,12 @@ and sampler as their extractions.
      - F1e and F1eb taken after the last F1 delay, so the summing nodes are released after the
        input gates
      - spec:function_typical
-     - held error 38.35 mV at typical, against 0.89 mV on the design and the 5.1 mV limit
+     - held error 38.15 mV at typical, against 0.87 mV on the design and the 5.1 mV limit
    * - ota_pair_crossed
      - the input pair's drains crossed, inp onto foldp and inn onto foldn, in circuits/ota.spice
        and in layout/ota.py, the GDS rebuilt
      - spec:gain_error
-     - 99.14 % at typical, 99.40 % at fast_cold and 99.14 % at fast_hot, against 0.6 %. At
+     - 99.14 % at typical, 99.46 % at fast_cold and 99.14 % at fast_hot, against 0.6 %. At
        slow_cold and slow_hot the common-mode gate voids the run, because the latched outputs
        leave their common mode more than 20 mV from vcm, so the row fails there too.
    * - sampler_missing_via
@@ -475,7 +476,7 @@ and sampler as their extractions.
      - the pfet_01v8 half of both input gates left out, in circuits/sampler.spice and in
        layout/sampler.py (the f1b gate track kept as a stub for the port), the GDS rebuilt
      - spec:model_sndr
-     - 24.96 dB at slow_hot, against 63.93 dB on the design and the 50 dB limit
+     - 24.68 dB at slow_hot, against 63.86 dB on the design and the 50 dB limit
 
 The crossed pair turns the OTA's differential gain negative, so the tracking loop latches and every
 held value sits near -1.8 V whatever the input. It replaced a fault that tied the pmos cascode

@@ -38,72 +38,89 @@ noise analysis. The table is copied from build/signoff/neesa/spec/table.md of th
 
 | Row | Limit | Worst | Unit | Corner | Source | Status |
 |---|---|---|---|---|---|---|
-| Held-value error on a full-scale DC staircase at 20 MS/s, typical corner | at most 5.1 | 0.75 | mV | typical | extraction | met |
-| Held-value error on a full-scale DC staircase at 20 MS/s | at most 5.1 | 0.8809 | mV | fast_hot | extraction | met |
-| Residual differential offset, no trim, \|mean\| + 3 sigma of 30 mismatch samples | at least -1.5, at most 1.5 | 0.46469 | mV | fast_hot, 30 samples | extraction | met |
-| Gain error \|G - 1\| from nine DC levels across +-0.6 V, end of hold at 20 MS/s | at most 0.6 | 0.13342 | % | fast_hot | extraction | met |
-| Largest deviation of the held value from the best-fit line over nine DC levels | at most 1.5 | 0.080224 | mV | slow_cold | extraction | met |
-| Phase margin of the differential loop, sampling configuration | at least 60 | 64.207 | deg | slow_cold | extraction | met |
-| Phase margin of the differential loop, hold configuration | at least 60 | 72.724 | deg | slow_cold | extraction | met |
-| Phase margin of the common-mode loop, sampling configuration | at least 45 | 97.612 | deg | slow_hot | extraction | met |
-| Phase margin of the common-mode loop, hold configuration | at least 45 | 84.842 | deg | slow_cold | extraction | met |
-| Held-value error after a supply ramp from 0 V with every node discharged | at most 5.1 | 0.8392 | mV | fast_hot | extraction | met |
-| Output differential noise at 85 C, estimate from .noise in both phases plus kT/C | at most 300 | 240.52 | uV rms | typical, 85 C | extraction | met |
-| Supply current at 1.8 V, 27 C and 20 MS/s | at most 1.6 | 1.014 | mA | typical | extraction | met |
-| Largest difference between model and transistor held values at nine DC levels, no mismatch | at most 1 | 0.1445 | mV | slow_cold | model against extraction | met |
-| Model SNDR, full-scale coherent tone near 2.4 MHz, 4096 samples, slow-hot parameters | at least 50 | 63.768 | dB | slow_hot | model, parameters from the extraction | met |
-| SFDR for a 64-sample coherent tone, typical corner | at least 55 | 79.825 | dB | typical | extraction | met (stretch) |
-| Offset sigma, 3 sigma at most 0.8 mV | at most 0.266666 | 0.14437 | mV | fast_hot, 30 samples | extraction | met (stretch) |
+| Held-value error on a full-scale DC staircase at 20 MS/s, typical corner | at most 5.1 | 0.8737 | mV | typical | extraction | met |
+| Held-value error on a full-scale DC staircase at 20 MS/s | at most 5.1 | 0.9997 | mV | fast_cold | extraction | met |
+| Residual differential offset, no trim, \|mean\| + 3 sigma of 30 mismatch samples | at least -1.5, at most 1.5 | 0.61105 | mV | fast_hot, 3sigma of 30 samples | extraction | met |
+| Gain error \|G - 1\| from nine DC levels across +-0.6 V, end of hold at 20 MS/s | at most 0.6 | 0.14465 | % | fast_hot | extraction | met |
+| Largest deviation of the held value from the best-fit line over nine DC levels | at most 1.5 | 0.062764 | mV | slow_hot | extraction | met |
+| Phase margin of the differential loop, sampling configuration | at least 60 | 72.622 | deg | slow_cold | extraction | met |
+| Phase margin of the differential loop, hold configuration | at least 60 | 78.576 | deg | fast_cold | extraction | met |
+| Phase margin of the common-mode loop, sampling configuration | at least 45 | 97.667 | deg | slow_cold | extraction | met |
+| Phase margin of the common-mode loop, hold configuration | at least 45 | 85.063 | deg | slow_cold | extraction | met |
+| Held-value error after a supply ramp from 0 V with every node discharged | at most 5.1 | 0.9121 | mV | slow_hot | extraction | met |
+| Output differential noise at 85 C, estimate from .noise in both phases plus kT/C | at most 300 | 237.81 | uV rms | typical temp=85 | extraction | met |
+| Supply current at 1.8 V, 27 C and 20 MS/s | at most 1.6 | 1.0201 | mA | typical | extraction | met |
+| Largest difference between model and transistor held values at nine DC levels, no mismatch | at most 1 | 0.1228 | mV | slow_cold | model against extraction | met |
+| Model SNDR, full-scale coherent tone near 2.4 MHz, 4096 samples, slow-hot parameters | at least 50 | 63.856 | dB | slow_hot | model, parameters from the extraction | met |
+| SFDR for a 64-sample coherent tone, typical corner | at least 55 | 82.255 | dB | typical | extraction | met (stretch) |
+| Offset sigma, 3 sigma at most 0.8 mV | at most 0.266666 | 0.18567 | mV | fast_hot, sigma of 30 samples | extraction | met (stretch) |
 
 The project's own rows in the same run:
 
 | Row | Limit | Worst | Unit | Corner | Source | Status |
 |---|---|---|---|---|---|---|
-| SFDR for a 64-sample coherent tone at the slow corners | at least 55 | 59.724 | dB | slow_cold | extraction | met |
-| F1e falls ahead of F1 | at least 0.2 | 0.60397 | ns | fast_cold | schematic | met |
-| F2e falls ahead of F2 | at least 0.2 | 0.4802 | ns | fast_cold | schematic | met |
-| Non-overlap from F1 low to F2 high | at least 0.3 | 0.50779 | ns | fast_cold | schematic | met |
-| Non-overlap from F2 low to F1 high | at least 0.3 | 0.86562 | ns | fast_cold | schematic | met |
-| Largest lead or gap of the clock phases | at most 1.5 | 1.3494 | ns | slow_hot | schematic | met |
-| Time F2 is high in each 50 ns period | at least 22 | 23.724 | ns | slow_hot | schematic | met |
-| Skew of F1 against its complement, worse edge | at most 50 | 19.564 | ps | typical | schematic | met |
-| Skew of F1e against its complement, worse edge | at most 50 | 45.173 | ps | typical | schematic | met |
-| Skew of F2 against its complement, worse edge | at most 50 | 10.427 | ps | typical | schematic | met |
+| F1e falls ahead of F1, the sampling instant ahead of the input gates | at least 0.2 | 0.56329 | ns | fast_cold | schematic | met |
+| F2e falls ahead of F2, so the next stage samples before the flip gates open | at least 0.2 | 0.50145 | ns | fast_cold | schematic | met |
+| Non-overlap from F1 low to F2 high | at least 0.3 | 0.53148 | ns | fast_cold | schematic | met |
+| Non-overlap from F2 low to F1 high | at least 0.3 | 0.87023 | ns | fast_cold | schematic | met |
+| Largest lead or gap of the clock phases | at most 1.5 | 1.3587 | ns | slow_hot | schematic | met |
+| Time F2 is high in each 50 ns period | at least 22 | 23.72 | ns | slow_hot | schematic | met |
+| Skew of F1 against its complement, worse edge | at most 50 | 19.531 | ps | typical | schematic | met |
+| Skew of F1e against its complement, worse edge | at most 50 | 23.731 | ps | typical | schematic | met |
+| Skew of F2 against its complement, worse edge | at most 50 | 20.128 | ps | typical | schematic | met |
+| Phase margin of the differential loop, sampling configuration, vcm 30 mV either side of 0.9 V | at least 60 | 68.055 | deg | slow_cold vcm=0.93 | extraction | met |
+| Phase margin of the differential loop, hold configuration, vcm 30 mV either side of 0.9 V | at least 60 | 74.019 | deg | slow_cold vcm=0.93 | extraction | met |
+| Phase margin of the differential loop, hold configuration, with the next stage's switch held open | at least 60 | 70.987 | deg | slow_cold next_stage=0 | extraction | met |
+| Held-value error of the IP's own output at the end of the hold, vcm 30 mV either side of 0.9 V | at most 5.1 | 1.9078 | mV | slow_cold vcm=0.93 | extraction | met |
+| Offset without mismatch with the input common mode 50 mV above and below vcm | at least -0.1, at most 0.1 | -0.03154 | mV | fast_hot input_cm=-0.05 | extraction | met |
+| SFDR for a 64-sample coherent tone at the slow corners, where the input gates are weakest | at least 55 | 59.88 | dB | slow_cold | extraction | met |
+| Largest difference between model and transistor held values on the sfdr tone and 14 ns into the hold after full-scale steps | at most 1 | 0.3367 | mV | slow_cold | model against extraction | met |
 
-Each drawn cell's own run (`signoff run signoff/CELL.toml`, typical, slow_cold and fast_hot) ends
-in SIGNOFF PASS, with zero DRC errors in Magic and KLayout and an LVS match:
+Each drawn cell's own run (`signoff run signoff/CELL.toml`, typical, slow_cold and fast_hot) has
+zero DRC errors in Magic and KLayout and an LVS match. The CMFB and sampler runs end in SIGNOFF
+PASS. The OTA's row is measured on the extracted OTA with the bias block as its schematic and an
+ideal common-mode loop in its testbench, so signoff labels it "met on the schematic", and the OTA
+run ends in SIGNOFF OPEN with that row in signoff/pending until the bias block is drawn:
 
 | Cell | Row | Limit | Worst | Area | Wiring capacitance |
 |---|---|---|---|---|---|
-| ota | open-loop gain at 1 kHz | at least 60 dB | 67.18 dB (fast_hot) | 4603 um2 | 620 fF |
+| ota | open-loop gain at 1 kHz, bias block as schematic | at least 60 dB | 67.18 dB (fast_hot) | 4603 um2 | 620 fF |
 | cmfb | common-mode error, outputs driven | within +-10 mV | -5.04 mV (slow_cold) | 828 um2 | 111 fF |
-| sampler | sampling capacitance mismatch | within +-5 fF | 1.35 fF | 4808 um2 | 713 fF |
+| sampler | sampling capacitance mismatch | within +-5 fF | 0.91 fF | 5143 um2 | 780 fF |
 
-The run ends in SIGNOFF PASS. The two model rows come from the model bench, which runs its own
-block simulations at each corner on the same netlists (the extracted OTA, CMFB and sampler), fits
-the model's parameters and then runs the model in Icarus Verilog. Four planted faults are caught:
-f1e_late, ota_cascode_bias and sampler_pmos in signoff/neesa.toml, sampler_missing_via in
-signoff/sampler.toml. Two settling targets of the design, which serve the held-error rows above,
-are not met after three recorded attempts (doc/design_notes.rst) and stand in signoff/pending with
-their best figures. The datasheet, doc/datasheet.rst, has the figures of this run with minimum,
-typical and maximum over the corners and the plots, and doc/characterisation.rst has the longer
-runs of `make characterise`. The figures on
-the schematic and on the extraction are compared in doc/design_notes.rst, and the crossing runs
-outside CI are in doc/crossings.rst. The clocked benches run twelve lead-in periods from start
-values, and the common-mode gate of each bench voids any run whose output common mode is more than
-20 mV from vcm at the first measured hold. The largest such error over the 90 offset samples of
-the run is 14.1 mV.
+The run ends in SIGNOFF PASS. The model rows come from the model benches, which run their own
+block simulations at each corner on the same netlists (the extracted OTA, CMFB and sampler), fit
+the model's parameters and then run the model in Icarus Verilog. model_transient compares the
+model with its own transistor runs sample by sample on the sfdr tone and 14 ns into the hold
+after full-scale steps, and prints the differences at 5 and 8 ns too (at slow_cold 5.5 and
+11.1 mV, where the transistors still settle from a knee that the model places at 5 % of the step).
+The rows at vcm 0.87 and 0.93 V, without the next stage's load and with the input common mode
+50 mV from vcm hold the track-and-hold to its references' tolerances. Four planted faults are
+caught: f1e_late, ota_pair_crossed and sampler_pmos in signoff/neesa.toml, sampler_missing_via in
+signoff/sampler.toml. Missed design targets of the plan (two settling targets after three
+recorded attempts, sfdr of 60 dB and gain error of 0.06 % at their worst corners, the 150 ohm
+input-gate budget and the OTA's 100 mV headroom rule at the ends of the vcm range) stand in
+signoff/pending with their best figures. The datasheet, doc/datasheet.rst, has the figures of
+this run with minimum, typical and maximum over the corners and the plots, and
+doc/characterisation.rst has the longer runs of `make characterise`, which were not repeated
+after the gate change. The crossing runs outside CI are in doc/crossings.rst. The clocked benches
+run twelve lead-in periods from start values, and the common-mode gate of each bench voids any
+run whose output common mode is more than 20 mV from vcm at the first measured hold. The largest
+such error over the 100 offset runs of the run is 13.8 mV.
+
+`signoff run signoff/neesa.toml` took 2,001 s for its rows and 346 s for its faults on 8 cores,
+so `make test` takes about 41 minutes there, over the 30 minutes that CI aims at.
 
 ## Ports
 
 | Port | Direction | Function |
 |---|---|---|
-| inp, inn | input | differential input, 1.2 Vpp differential about vcm |
+| inp, inn | input | differential input, 1.2 Vpp differential, common mode within 50 mV of vcm |
 | outp, outn | output | held differential output, outp - outn = inp - inn |
 | clk | input | sampling clock, 20 MHz, high for tracking |
 | f2e | output | early-off hold phase for the next stage's bottom-plate switch |
 | iref | input | bias current, 10 uA into the pin |
-| vcm | input | common-mode reference, 0.9 V |
+| vcm | input | common-mode reference, 0.9 V within 30 mV |
 | vdd, vss | supply | 1.7 to 1.9 V |
 
 ## Files
@@ -115,11 +132,12 @@ the run is 14.1 mV.
 | benches/ | the ngspice decks that signoff runs, their fixtures, the FFT and noise post scripts, and the model bench (model.py with its deck model.sp) |
 | benches/blocks/ | short block benches for plain ngspice |
 | budget/ | the error budget that sizes the OTA |
+| balance/ | the script that sums an extraction's wiring capacitance between the summing nodes and each rail and clock line |
 | signoff/ | the sign-off configurations (neesa.toml for the whole circuit, one for each drawn cell), the locked limits and the pending list |
 | model/ | the real-number model neesa.sv, its testbench tb_neesa.sv and the Icarus runner icarus.py |
 | crossings/ | the configuration of the crossing runs, which CI does not run |
 | characterise/ | the configuration and record script of the long runs, which CI does not run |
-| tests/ | pytest tests of the budget, the measurement scripts, the model and the datasheet script, and the planted faults |
+| tests/ | pytest tests of the budget, the bench measurements against the known-answer decks of tests/cases, the model and its bench, the balance script, the datasheet script, and the planted faults |
 | doc/ | the datasheet (datasheet.rst, with the tables and plots that datasheet.py generates), design review, design notes, the crossing and characterisation records |
 
 ## Use
