@@ -135,6 +135,60 @@ process.
 
 .. include:: datasheet_conditions.rst
 
+Common-mode range and the next stage
+------------------------------------
+
+vcm comes from a shared reference and may sit 30 mV either side of 0.9 V, and the input common
+mode may sit 50 mV from vcm. Every margin is held over both, by the project's rows at vcm of 0.87
+and 0.93 V and with the input common mode at vcm +-50 mV. The next stage that the specification
+names ties its far plate to vcm through an nfet_01v8 switch on f2e, and at slow_cold that switch
+barely conducts once vcm rises above about 0.92 V. The table gives the held error of the IP's own
+output at the end of the hold and of the value that this load took as f2e fell, in mV, from
+``signoff sim signoff/neesa.toml function --corner CORNER --at vcm=...`` with the OTA, CMFB and
+sampler extracted, at the commit of the sign-off run above.
+
+.. list-table:: Held error against vcm, own output / value the load took (mV)
+   :header-rows: 1
+   :widths: 14 17 17 17 17
+
+   * - Corner
+     - vcm 0.85 V
+     - vcm 0.87 V
+     - vcm 0.93 V
+     - vcm 0.95 V
+   * - typical
+     - 0.78 / 0.92
+     - 0.76 / 0.89
+     - 0.80 / 0.88
+     - 0.81 / 0.88
+   * - slow_cold
+     - 0.71 / 0.84
+     - 0.71 / 0.82
+     - 1.91 / 8.31
+     - 3.64 / 141.07
+   * - slow_hot
+     - 0.83 / 0.91
+     - 0.85 / 0.92
+     - 1.04 / 1.06
+     - 1.20 / 1.20
+   * - fast_cold
+     - 0.77 / 0.96
+     - 0.80 / 0.99
+     - 0.85 / 0.98
+     - 0.86 / 0.97
+   * - fast_hot
+     - 0.81 / 0.90
+     - 0.84 / 0.94
+     - 0.90 / 1.00
+     - 0.91 / 1.02
+
+At slow_cold the load took its value within 0.83 mV at vcm of 0.91 V, 1.19 mV at 0.92 V and
+2.59 mV at 0.925 V. The specified nfet_01v8 load therefore settles within the 5.1 mV limit for
+vcm from 0.85 to 0.925 V at every corner, and from 0.85 to 0.95 V at every corner but slow_cold.
+A next stage that must work to 0.93 V at slow_cold needs a stronger far-plate switch (for
+example nfet_01v8_lvt, or a transmission gate). The IP's own output stays within 3.7 mV over the
+whole table.
+
 Clock timing
 ------------
 
