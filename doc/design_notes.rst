@@ -383,10 +383,69 @@ the tail's time constant. The step with the slower tail gives both the time cons
 knee. The sampling instant comes from a rising and a falling input ramp through zero, whose frozen
 charges give the instant at which F1e froze them. The new model_transient bench runs the sfdr
 bench's 64-sample tone and full-scale steps of both signs, read 5, 8 and 14 ns into the hold, on
-its own transistors and on the model. At typical it gave 0.17 mV for the tone, 0.08 mV at 14 ns,
-0.03 mV at 8 ns and 7.2 mV at 5 ns, where the knee still moves fast (``signoff sim
-signoff/neesa.toml model_transient --corner typical``, extracted core before the balanced sampler,
-8.7 CPU minutes). The figures at every corner of the row are in the README's table.
+its own transistors and on the model. At slow_cold and fast_cold the tail taken back in time
+lies above the slew line over the whole step, because a slower part (about 2.6 ns between 5 % and
+0.5 % of the step at slow_cold) follows the slew before the 1.6 ns tail, so no knee exists. There
+the knee is put at 5 % of the step, where the old fit window began, provided the tail starts
+within 100 time constants of it. The figures of ``signoff run signoff/neesa.toml`` at the commit
+that wrote the README's table, with the OTA, CMFB and sampler extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tau, ns
+     - knee, % of step
+     - tone, mV
+     - 5 ns, mV
+     - 8 ns, mV
+     - 14 ns, mV
+     - model_agreement, mV
+   * - typical
+     - 2.10
+     - 0.40
+     - 0.168
+     - 8.0
+     - 0.26
+     - 0.029
+     - 0.010
+   * - slow_cold
+     - 1.61
+     - 5.0
+     - 0.290
+     - 5.5
+     - 11.1
+     - 0.337
+     - 0.123
+   * - slow_hot
+     - 1.94
+     - 3.49
+     - 0.154
+     - 33.2
+     - 0.22
+     - 0.011
+     - 0.014
+   * - fast_cold
+     - 0.50
+     - 5.0
+     - 
+     - 
+     - 
+     - 
+     - 0.007
+   * - fast_hot
+     - 1.10
+     - 1.26
+     - 
+     - 
+     - 
+     - 
+     - 0.006
+
+model_transient runs at typical, slow_cold and slow_hot only. The model still differs from the
+transistors by up to 33 mV 5 ns into the hold and 11 mV at 8 ns, because a slew line and one tail
+cannot follow the transistors' knee, and those figures are printed but not judged. From 14 ns on
+and at the end of every hold the model is within 0.34 mV, and model_sndr at slow_hot is 63.86 dB.
 
 The tests of benches/model.py use synthetic waveforms with known slew, knee, tail, tracking delay
 and held values, with unequal values in both orders where a worst is taken. Each of these single
