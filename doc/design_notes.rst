@@ -537,6 +537,12 @@ that catches it, with the OTA, CMFB and sampler as their extractions.
      - spec:model_sndr
      - 24.68 dB at slow_hot, against 63.86 dB on the design and the 50 dB limit
 
+The sampler_pmos patch had stopped giving a matching layout before the sampler was redrawn: without
+the input pfets, the flip pfets' plate strips lost their track to the plate column, so the patched
+layout no longer matched the patched schematic. It was remade against the redrawn cell and now
+leaves out the devices but keeps their tracks, and on a patched copy the cell builds and matches.
+The f1e_late patch was remade after a driver comment in its context changed.
+
 The crossed pair turns the OTA's differential gain negative, so the tracking loop latches and every
 held value sits near -1.8 V whatever the input. It replaced a fault that tied the pmos cascode
 gates to vss, which moved gain error to only 0.28 to 1.06 % over the corners and so was caught at
