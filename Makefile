@@ -6,8 +6,8 @@ CORNER ?= typical
 
 all: test
 
-# the main job: the whole circuit at typical
-function:
+# the main job: the whole circuit at typical, on the drawn cells
+function: layout
 	signoff sim signoff/neesa.toml function --corner $(CORNER)
 
 budget:
@@ -25,7 +25,7 @@ signoff: layout
 	done
 
 # drawn cells, one klayout.db script a cell
-LAYOUT_CELLS := $(patsubst layout/%.py,%,$(filter-out layout/devices.py,$(wildcard layout/*.py)))
+LAYOUT_CELLS := $(patsubst layout/%.py,%,$(filter-out layout/devices.py layout/balance.py,$(wildcard layout/*.py)))
 
 layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 

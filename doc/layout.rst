@@ -79,7 +79,7 @@ runs 4.5 um past its column. plate_n carries a spine and a centre line across th
 lines under its top and bottom pairs, because plate_p's two row lines joining the corner units
 would otherwise give plate_p 5.6 fF more to vss.
 
-The figures below are printed by ``python3 balance/balance.py build/extracted/sampler.spice``
+The figures below are printed by ``python3 layout/balance.py build/extracted/sampler.spice``
 from the Magic extraction that ``signoff extract signoff/sampler.toml sampler`` writes, summing
 the Cw elements between each pair of nets, in fF. Before is the first drawn sampler against its
 own schematic.

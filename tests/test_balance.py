@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from balance import balance
+from layout import balance
 
 CASE = Path(__file__).resolve().parent / "cases" / "balance.spice"
 

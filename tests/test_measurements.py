@@ -117,7 +117,9 @@ def test_transfer_levels_in_order(deck):
     assert [p - n for p, n in zip(positive, negative)] == pytest.approx(LEVELS, abs=1e-12)
 
 
-@pytest.mark.parametrize("gain, bow, cm", [(1.004, 0.01, 0.015), (0.997, -0.02, -0.015)])
+# the third case is an INL of 0.021 mV, below what signoff reads without as_printed, in mV as printed
+@pytest.mark.parametrize("gain, bow, cm", [(1.004, 0.01, 0.015), (0.997, -0.02, -0.015),
+                                           (1.0005, 0.0001, 0.0)])
 def test_transfer_gain_and_bow(tmp_path, gain, bow, cm):
     # with levels symmetric about zero, a bow y = bow*x^2 leaves the slope alone, lifts the line
     # by bow*mean(x^2) = 0.15*bow and is furthest from it at the ends, by 0.36 - 0.15 = 0.21 times bow
