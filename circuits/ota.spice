@@ -3,18 +3,18 @@
 .subckt ota inp inn outp outn cmc vbn vbnc vbp vbpc vdd vss
 
 * tail
-xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=40 mult=40 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ 40 units of 10 uA, vdsat 0.11 V leaves 0.1 V at slow_cold
+xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.6 m=40 mult=40 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ 40 units of 10 uA, short for vdsat 0.093 V, so 0.11 V is left with vcm at 0.87 V at slow_cold
 
 * input pair
 xinp foldn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.3 ad=8.7 as=10.44 pd=62.9 ps=72.5 $ 200 uA near weak inversion, vgs low enough for the tail
 xinn foldp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.3 ad=8.7 as=10.44 pd=62.9 ps=72.5
 
 * folding sources
-xsrcp foldp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=36 mult=36 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 36 units, 360 uA
-xsrcn foldn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=36 mult=36 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xsrcp foldp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.6 m=36 mult=36 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 36 units, 360 uA, short for vdsat 0.14 V at slow_cold with the drain area unchanged
+xsrcn foldn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.6 m=36 mult=36 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * pmos cascodes
-xpcp outp vbpc foldp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 m=20 mult=20 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 160 uA at vdsat 0.11 V, so both pmos keep 0.1 V at 1.2 V out and 1.7 V
+xpcp outp vbpc foldp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 m=20 mult=20 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 160 uA at vdsat 0.11 V, so both pmos keep 0.1 V at 1.23 V out and 1.7 V
 xpcn outn vbpc foldn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 m=20 mult=20 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * nmos cascodes

@@ -11,6 +11,10 @@ SHARED_GAP = 1.5
 TRACK = 0.5
 TRUNK = 0.6
 
+# short folding sources and tail for a low vdsat, the drain areas as before
+SOURCE_L = 0.6
+TAIL_L = 0.6
+
 # row bottoms, from the capacitors up
 MIM_ROW = 0.64
 P4_TAP = 19.6
@@ -123,10 +127,10 @@ for row, y in (("sink_high", SINK_HIGH), ("sink_low", SINK_LOW)):
     track(row, "sinkn", y + 4)
 
 # folding sources, interdigitated with the order swapped between rows
-source_x = AXIS - length(38, 1) / 2
-high, high_dummies = rail_row("source_high", "pfet_01v8", source_x, SOURCE_HIGH, 8, 1, 36, "south",
+source_x = AXIS - length(38, SOURCE_L) / 2
+high, high_dummies = rail_row("source_high", "pfet_01v8", source_x, SOURCE_HIGH, 8, SOURCE_L, 36, "south",
                               ["foldp", "foldn"], ntaps[1])
-low, _ = rail_row("source_low", "pfet_01v8", source_x, SOURCE_LOW, 8, 1, 36, "north",
+low, _ = rail_row("source_low", "pfet_01v8", source_x, SOURCE_LOW, 8, SOURCE_L, 36, "north",
                   ["foldn", "foldp"], ntaps[0])
 vbp = gate_bar(low["gate"], high["gate"])
 for side in (0, 1):
@@ -163,9 +167,9 @@ dev.box(cell, "nsdm", pair_left - 0.3 - length(1, 0.3) - 0.125, PAIR_ROW - 0.125
         pair_right + 0.3 + length(1, 0.3) + 0.125, PAIR_ROW + 7.625)
 
 # tail
-tail_x = AXIS - length(22, 1) / 2
-high, _ = rail_row("tail_high", "nfet_01v8", tail_x, TAIL_HIGH, 5, 1, 20, "south", ["tail"], ptaps[3])
-low, _ = rail_row("tail_low", "nfet_01v8", tail_x, TAIL_LOW, 5, 1, 20, "north", ["tail"], ptaps[2])
+tail_x = AXIS - length(22, TAIL_L) / 2
+high, _ = rail_row("tail_high", "nfet_01v8", tail_x, TAIL_HIGH, 5, TAIL_L, 20, "south", ["tail"], ptaps[3])
+low, _ = rail_row("tail_low", "nfet_01v8", tail_x, TAIL_LOW, 5, TAIL_L, 20, "north", ["tail"], ptaps[2])
 vbn = gate_bar(low["gate"], high["gate"])
 
 # nmos cascodes
