@@ -21,7 +21,9 @@ pytest:
 signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
+		start=$$(date +%s); \
 		signoff run $$config || exit 1; \
+		echo "== signoff run $$config took $$(($$(date +%s) - start)) s"; \
 	done
 
 # drawn cells, one klayout.db script a cell
@@ -39,6 +41,7 @@ CROSSINGS := slow_cold,slow_cold_high_supply,fast_hot_low_supply,slow_low_passiv
 crossings: layout
 	signoff sim crossings/crossings.toml ota cmfb sampler_cap clkgen function --corner $(CROSSINGS) --out build/crossings/blocks
 	signoff sim crossings/crossings.toml ota_headroom --schematic --corner slow_cold,fast_hot --out build/crossings/headroom
+	signoff sim crossings/crossings.toml ota_fold --corner slow_cold,fast_hot --at vcm=0.87,0.9,0.93 --out build/crossings/fold
 
 pending:
 	@cat signoff/pending

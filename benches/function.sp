@@ -12,7 +12,16 @@ vsign sign vcm pwl(0 0 580n 0 581n -0.3 630n -0.3 631n 0.3 680n 0.3 681n -0.15 7
 .save v(vcm) v(f2e) v(outp) v(outn) v(farp) v(farn) v(sigp) v(sign) i(vdd)
 
 .control
+* the lead-in takes the solver's own steps; from 5 ns before the first measured sampling edge on,
+* the 0.1 ns limit, because the held values are made there and a coarse step through the holds
+* moved the held value at vcm 0.93 V by 0.37 mV; delete all clears the stop, which would
+* otherwise fire again
+set nostepsizelimit
+stop when time > 620n
 run
+unset nostepsizelimit
+delete all
+resume
 let outd = v(outp) - v(outn)
 let outcm = (v(outp) + v(outn))/2 - v(vcm)
 let ind = v(sigp) - v(sign)

@@ -35,6 +35,8 @@ DELAY_LEVELS = np.round(np.linspace(-0.6, 0.6, 13), 3)
 PROBE_FREQUENCY = 5e5
 FREEZE_TIME = 612e-9
 READ_BEFORE_END = 0.1e-9
+FINE_STEP = 0.1e-9
+FINE_GUARD = 5e-9
 
 SAMPLES = 4096
 TONE_CYCLES = 491
@@ -57,6 +59,7 @@ OP_COMMON_LIMIT = 0.01
 OP_DIFFERENCE_LIMIT = 0.001
 MARKER = "* clock and input waveforms come from benches/model.py"
 FURTHER_MARKER = "* further runs come from benches/model.py"
+TRANSIENT_MARKER = "* the transient comes from benches/model.py"
 ERROR_LINE = re.compile(r"^\s*error|failed!|checkvalid|no such vector|not available", re.IGNORECASE)
 
 
@@ -158,6 +161,21 @@ def vector(points, scale=1.0):
     return " ".join(f"{time:.6g} {scale * value:.6g}" for time, value in points)
 
 
+def stepped_tran(stop, fine_from):
+    # the lead-in takes the solver's own steps; from FINE_GUARD before the first measured period
+    # on, the 0.1 ns limit, because every later period feeds a parameter or a compared held value,
+    # and coarse steps through the holds moved held values by tens of microvolts; resume takes up
+    # the step limit that nostepsizelimit gives at that moment, and delete all clears the stop,
+    # which would otherwise fire again
+    return ["set nostepsizelimit", f"stop when time > {fine_from:.6g}",
+            f"tran {FINE_STEP * 1e9:.6g}n {stop:.6g}",
+            "unset nostepsizelimit", "delete all", "resume"]
+
+
+def measured_from(periods):
+    return next(period.start for period in periods if period.section != "lead") - FINE_GUARD
+
+
 def stimulus_lines(periods, vdd):
     inputs = input_points(periods)
     return [
@@ -190,7 +208,7 @@ def tone_lines(vdd):
         "alter vsign ac = 0",
         f"alter @vsigp[sin] = [ 0 {TONE_LEG:.6g} {leg} ]",
         f"alter @vsign[sin] = [ 0 {-TONE_LEG:.6g} {leg} ]",
-        f"tran 0.1n {periods[-1].end:.6g}",
+        *stepped_tran(periods[-1].end, periods[TONE_LEAD_PERIODS].start - FINE_GUARD),
         "linearize v(vcm) v(outp) v(outn)",
         "let held = v(outp) - v(outn)",
         "let common = (v(outp) + v(outn))/2 - v(vcm)",
@@ -207,11 +225,13 @@ def insert_at(bench, body, marker, lines):
     return body[:found[0] + 1] + list(lines) + body[found[0] + 1:]
 
 
-def deck_text(bench, header, netlist, extra=(), further=()):
+def deck_text(bench, header, netlist, extra=(), further=(), transient=()):
     lines = Path(ROOT, bench).read_text().splitlines()
     title, body = lines[0], lines[1:]
     if extra:
         body = insert_at(bench, body, MARKER, extra)
+    if transient:
+        body = insert_at(bench, body, TRANSIENT_MARKER, transient)
     if further:
         body = insert_at(bench, body, FURTHER_MARKER, further)
 
@@ -359,6 +379,29 @@ def last_above(time, error, level):
         raise ModelError(f"the hold error never falls below {1e3 * level:.3g} mV")
     k = above[-1]
     return float(time[k] + (error[k] - level) * (time[k + 1] - time[k]) / (error[k] - error[k + 1]))
+
+
+def slewing_end(wave, period, t_hold):
+    # slewing ends where the output's slope falls below half the slew rate, the rate between the
+    # error's 60 % and 40 % crossings; the first nanosecond's faster jump is not slewing
+    start = period.fall + t_hold
+    times = wave["time"]
+    inside = (times >= start) & (times <= period.end - period.lead)
+    time, held = times[inside] - start, wave["held"][inside]
+    if time.size < 3:
+        raise ModelError(f"the hold at {start:.4g} s lies outside the transient")
+    error = np.abs(held - held[-1])
+    step = error[0]
+    high, low = SLEW_WINDOW
+    slew_start, slew_end = last_above(time, error, high * step), last_above(time, error, low * step)
+    if slew_end <= slew_start:
+        raise ModelError(f"the hold at {start:.4g} s does not slew monotonically")
+    slew = (high - low) * step / (slew_end - slew_start)
+    slope = np.abs(np.gradient(held, time))
+    after = np.nonzero((time > slew_end) & (slope < slew / 2))[0]
+    if after.size == 0:
+        raise ModelError(f"the hold at {start:.4g} s slews until its end")
+    return float(time[after[0]])
 
 
 def step_response(wave, period, previous_held, t_hold):
@@ -549,7 +592,8 @@ def block_runs(folder, header, netlist, corner, vdd, transient=False):
 
     blocks = folder / "blocks"
     further = tone_lines(vdd) if transient else ()
-    deck = deck_text("benches/model.sp", header, netlist, stimulus_lines(periods, vdd), further)
+    deck = deck_text("benches/model.sp", header, netlist, stimulus_lines(periods, vdd), further,
+                     stepped_tran(periods[-1].end, measured_from(periods)))
     expected = ["transient.txt"] + [f"{kind}_{index}.txt" for kind in ("op", "ac")
                                     for index in range(len(DELAY_LEVELS))]
     run_ngspice(blocks, deck, expected + (["tone.txt"] if transient else []))
@@ -711,6 +755,12 @@ def bench_transient(folder, periods, parameters, wave):
     for after, worst in zip(TRANSIENT_READS, step_worst):
         print(f"transient_{round(1e9 * after)}ns_mv = {1e3 * worst:.4f}")
     print(f"transient_mv = {1e3 * max(tone_worst, step_worst[-1]):.4f}")
+    # the transistors' own hold: where slewing ends, and how far from final each read still is
+    slewing = [slewing_end(wave, period, parameters["t_hold_s"]) for period in transient_steps(periods)]
+    print(f"hold_slewing_end_ns = {1e9 * max(slewing):.3f}")
+    for column, after in enumerate(TRANSIENT_READS):
+        print(f"hold_from_final_{round(1e9 * after)}ns_mv = "
+              f"{1e3 * np.max(np.abs(transistor[:, column] - finals)):.4f}")
 
 
 def environment(name):

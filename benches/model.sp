@@ -16,7 +16,8 @@ etrack track track_p xp xring.xsampler.plate_n 1
 
 let index = 0
 let count = length(levels)
-tran 0.1n $&const.stop_time
+
+* the transient comes from benches/model.py too, which writes it below this line
 linearize v(vdd) v(vcm) v(clk) v(sigp) v(sign) v(outp) v(outn) v(xring.f1e) v(xring.f2) v(f2e) v(track)
 let held = v(outp) - v(outn)
 let input = v(sigp) - v(sign)

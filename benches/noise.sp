@@ -11,7 +11,14 @@ efrozen_cp frozen frozen_n xp xn 0
 
 .control
 * clocked settling, freeze instants mid-tracking and at the end of the hold
+* free steps through the lead-in, then the 0.1 ns limit over the last period, which holds both
+* freeze instants; delete all clears the stop, which would otherwise fire again on resume
+set nostepsizelimit
+stop when time > 300n
 run
+unset nostepsizelimit
+delete all
+resume
 let sense_p = v(outp) - v(cmc)
 let sense_n = v(outn) - v(cmc)
 let samp_p = v(xring.xsampler.plate_p) - v(xn)

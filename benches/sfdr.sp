@@ -12,7 +12,15 @@ vsign sign vcm sin(0 -0.3 2.1875meg 0 0 10)
 .save v(vcm) v(outp) v(outn)
 
 .control
+* the lead-in takes the solver's own steps; from 5 ns before the first measured sampling edge on,
+* the 0.1 ns limit, because a coarse step through the holds moved the 82 dB figure at typical by
+* 1.3 dB; delete all clears the stop, which would otherwise fire again
+set nostepsizelimit
+stop when time > 620n
 run
+unset nostepsizelimit
+delete all
+resume
 let outd = v(outp) - v(outn)
 let outcm = (v(outp) + v(outn))/2 - v(vcm)
 

@@ -13,7 +13,16 @@ vsign sign vcm pwl(0 0 980n 0 981n -0.3 1030n -0.3 1031n 0.3 1080n 0.3 1081n -0.
 .save v(vcm) v(outp) v(outn) v(sigp) v(sign) v(vdd)
 
 .control
+* the supply ramp and the lead-in take the solver's own steps; from 5 ns before the first measured
+* sampling edge on, the 0.1 ns limit, because the held values are made there and coarse steps
+* through the holds moved held values by tens of microvolts in the transfer bench; delete all
+* clears the stop, which would otherwise fire again
+set nostepsizelimit
+stop when time > 1020n
 run
+unset nostepsizelimit
+delete all
+resume
 let outd = v(outp) - v(outn)
 let outcm = (v(outp) + v(outn))/2 - v(vcm)
 let ind = v(sigp) - v(sign)

@@ -14,7 +14,15 @@ vsign sign vcm pwl(0 0 630n 0 631n -0.3 680n -0.3 681n 0.225 730n 0.225 731n -0.
 .save v(vcm) v(outp) v(outn) v(sigp) v(sign)
 
 .control
+* the lead-in takes the solver's own steps; from 5 ns before the first measured sampling edge on,
+* the 0.1 ns limit, because each level's held value is made there and a coarse step through the
+* holds moved a held value by 30 uV; delete all clears the stop, which would otherwise fire again
+set nostepsizelimit
+stop when time > 620n
 run
+unset nostepsizelimit
+delete all
+resume
 let outd = v(outp) - v(outn)
 let outcm = (v(outp) + v(outn))/2 - v(vcm)
 let ind = v(sigp) - v(sign)

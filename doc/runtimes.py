@@ -1,5 +1,6 @@
-# run.log.cmd is written as a run starts and run.log until it ends, so their modification times
-# give the run's wall time, which is its CPU time while every run has a core and one thread
+# run.log.cmd (a deck) or command.log.cmd (a bench's command) is written as a run starts and its log
+# until it ends, so their modification times give the run's wall time, which is its CPU time while
+# every run has a core and one thread; a command's own ngspice runs are inside its time
 import argparse
 import sys
 from collections import defaultdict
@@ -10,14 +11,22 @@ class RunError(Exception):
     pass
 
 
-def run_seconds(folder):
-    start, end = folder / "run.log.cmd", folder / "run.log"
+STARTS = ("run.log.cmd", "command.log.cmd")
+
+
+def run_seconds(start):
+    end = start.with_suffix("")
     if not end.is_file():
-        raise RunError(f"{folder}: the run wrote no run.log")
+        raise RunError(f"{start.parent}: the run wrote no {end.name}")
     seconds = end.stat().st_mtime - start.stat().st_mtime
     if seconds < 0:
-        raise RunError(f"{folder}: run.log is older than run.log.cmd")
+        raise RunError(f"{start.parent}: {end.name} is older than {start.name}")
     return seconds
+
+
+def inside_a_command(start, top):
+    return any((folder / "command.log.cmd").is_file()
+               for folder in start.parent.parents if top in folder.parents)
 
 
 def bench_seconds(top):
@@ -25,9 +34,11 @@ def bench_seconds(top):
     if not top.is_dir():
         raise RunError(f"{top}: no such folder")
     found = defaultdict(list)
-    for start in sorted(top.rglob("run.log.cmd")):
+    for start in sorted(path for name in STARTS for path in top.rglob(name)):
+        if inside_a_command(start, top):
+            continue
         bench = start.relative_to(top).parts[0]
-        found[bench].append(run_seconds(start.parent))
+        found[bench].append(run_seconds(start))
     if not found:
         raise RunError(f"{top}: no run folders")
     return dict(found)

@@ -530,3 +530,21 @@ def test_ramps_cross_zero_as_the_clock_falls():
         assert np.interp(period.fall, times, values) == pytest.approx(0.0, abs=1e-9)
         around = period.fall + np.array([-5e-9, 5e-9])
         assert np.interp(around, times, values) == pytest.approx(period.slope * np.array([-5e-9, 5e-9]))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_slewing_ends_where_the_slope_falls_below_half_its_peak(sign):
+    period = model.Period(0.0, 100e-9, 25e-9, sign * 0.6, lead=20e-9)
+    values = {name: sign * value if name in ("previous", "origin", "start", "final") else value
+              for name, value in STEP.items()}
+    wave = step_wave(period, 2.5e-9, **values)
+    knee_time = (1 - STEP["knee"]) * abs(STEP["final"] - STEP["origin"]) / STEP["slew"]
+    assert model.slewing_end(wave, period, 2.5e-9) == pytest.approx(knee_time, abs=2 * GRID)
+
+
+def test_a_hold_that_slews_to_its_end_fails():
+    period = model.Period(0.0, 100e-9, 25e-9, 0.6, lead=20e-9)
+    values = dict(STEP, slew=1e7)
+    wave = step_wave(period, 2.5e-9, **values)
+    with pytest.raises(model.ModelError, match="slews until its end"):
+        model.slewing_end(wave, period, 2.5e-9)

@@ -29,10 +29,22 @@ def test_seconds_by_bench(tmp_path):
     assert lines[-1].split() == ["total", "4", "392"]
 
 
-def test_nested_runs_count_for_their_bench(tmp_path):
-    make_run(tmp_path / "model" / "typical", 0, 300.0)
+def make_command(folder, start, seconds):
+    folder.mkdir(parents=True)
+    (folder / "command.log.cmd").write_text("python3 benches/model.py agreement\n")
+    os.utime(folder / "command.log.cmd", (start, start))
+    (folder / "command.log").write_text("agreement_mv = 0.02\n")
+    os.utime(folder / "command.log", (start + seconds, start + seconds))
+
+
+def test_a_command_counts_once_with_its_own_runs_inside(tmp_path):
+    make_command(tmp_path / "model" / "typical", 0, 300.0)
     make_run(tmp_path / "model" / "typical" / "blocks", 10, 250.0)
-    assert sorted(runtimes.bench_seconds(tmp_path)["model"]) == pytest.approx([250.0, 300.0])
+    make_run(tmp_path / "model" / "typical" / "noise", 260, 20.0)
+    make_run(tmp_path / "offset" / "typical", 0, 30.0)
+    found = runtimes.bench_seconds(tmp_path)
+    assert found["model"] == pytest.approx([300.0])
+    assert found["offset"] == pytest.approx([30.0])
 
 
 def test_unfinished_run_fails(tmp_path):
