@@ -36,6 +36,11 @@ MODEL_SOURCE = "model, parameters from its block runs on the"
 TIME_KEYS = ("time", "timestamp", "started", "finished", "date", "created")
 
 # clkgen figures that no row judges, printed beside the rows
+# reads into the hold after a full-scale step that the model_transient bench prints, in ns, and
+# the difference from the transistors within which the model is said to follow them
+MODEL_READS_NS = (5, 8, 14)
+MODEL_FOLLOWS_MV = 1.0
+
 CLOCK_EXTRAS = [
     ("f1_to_f2e_gap_ns", "F1 low to F2e high", "ns"),
     ("f2_to_f1e_gap_ns", "F2 low to F1e high", "ns"),
@@ -474,6 +479,55 @@ def read_clock(run, config, values):
     return specs, table
 
 
+def read_model_hold(run, config):
+    specs = [spec for spec in config.specs if spec["figure"].startswith("model_transient.")]
+    if not specs:
+        fail(config.path, "no row judges a model_transient figure")
+    table = {}
+    for corner in specs[0].get("corners", config.corner_names):
+        path = Path(run, "spec", "model_transient", corner, "run.log")
+        figures = read_log_figures(path)
+        reads = []
+        for after in MODEL_READS_NS:
+            name = f"transient_{after}ns_mv"
+            if name not in figures:
+                fail(path, f"prints no {name}")
+            reads.append(figures[name])
+        table[corner] = reads
+    return table
+
+
+def model_follows_from(table, limit=MODEL_FOLLOWS_MV):
+    # the earliest read from which this and every later read is within the limit at every corner
+    for index, after in enumerate(MODEL_READS_NS):
+        if all(max(reads[index:]) <= limit for reads in table.values()):
+            return after
+    return None
+
+
+def model_hold_lines(table, label):
+    after = model_follows_from(table)
+    reads = ", ".join(f"{read}" for read in MODEL_READS_NS)
+    if after is None:
+        verdict = (f"At {MODEL_READS_NS[-1]} ns into the hold the model's held value is still more "
+                   f"than {number(MODEL_FOLLOWS_MV)} mV from the transistors' at some corner, so "
+                   "it serves no next stage that samples within the hold.")
+    else:
+        verdict = (f"From {after} ns into the hold on, the model's held value follows the "
+                   f"transistors' within {number(MODEL_FOLLOWS_MV)} mV at every corner; a next "
+                   "stage that samples earlier than that must not take its held value from the "
+                   "model.")
+    lines = paragraph(
+        f"The model_transient bench of {label} steps the input between full-scale levels at "
+        f"20 MS/s and reads the held value {reads} ns after F2 rises, on the extracted cells and "
+        "on the model with parameters from the same corner. The table gives the largest "
+        f"difference of each read over the steps, in mV. {verdict}")
+    cells = [[corner] + [number(value) for value in values] for corner, values in table.items()]
+    header = ["Corner"] + [f"{read} ns" for read in MODEL_READS_NS]
+    return lines + list_table("Model against the transistors after a full-scale step", header,
+                              cells, [16] + [10] * len(MODEL_READS_NS))
+
+
 @dataclass
 class Drawn:
     name: str
@@ -840,6 +894,7 @@ class Datasheet:
     sndr: float
     clock: tuple
     drawn: list
+    model_hold: dict
 
 
 def gather(run, config_path):
@@ -867,8 +922,9 @@ def gather(run, config_path):
 
     clock = read_clock(run, config, values)
     drawn = read_layouts(config, report)
+    model_hold = read_model_hold(run, config)
     return Datasheet(Path(run), run_label(run, report, values_path), config, rows, levels, loops,
-                     spectrum, spectrum_corner, sndr, clock, drawn)
+                     spectrum, spectrum_corner, sndr, clock, drawn, model_hold)
 
 
 def write(datasheet, out):
@@ -883,6 +939,8 @@ def write(datasheet, out):
               clock_lines(*datasheet.clock, config, datasheet.label))
     write_rst(out / "datasheet_layout.rst", run, layout_lines(datasheet.drawn))
     write_rst(out / "datasheet_records.rst", run, records_lines(out))
+    write_rst(out / "datasheet_model_hold.rst", run,
+              model_hold_lines(datasheet.model_hold, datasheet.label))
 
     plot_transfer(datasheet.levels, images / "transfer_error.png", run)
     plot_spectrum(datasheet.spectrum, datasheet.spectrum_corner, datasheet.sndr,

@@ -339,6 +339,8 @@ run (the model agreement row). The model SNDR row uses the slow_hot parameters w
 The model has no supply, bias or mismatch dependence. Its parameters are those of one corner with
 no mismatch, and the file it reads names that corner.
 
+.. include:: datasheet_model_hold.rst
+
 Longer records
 --------------
 

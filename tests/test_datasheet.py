@@ -250,3 +250,52 @@ def test_run_without_time_stamp_is_dated_by_values(tmp_path):
     assert "holds no time stamp" in label and "modification time" in label
     label = datasheet.run_label(tmp_path, {"time": "2026-01-02T03:04:05Z"}, values)
     assert "2026-01-02T03:04:05Z" in label
+
+
+# from how far into the hold the model follows the transistors
+
+TRANSIENT = {"name": "model_transient", "figure": "model_transient.transient_mv", "max": 1,
+             "unit": "mV", "corners": ["typical", "slow_cold"]}
+
+
+def transient_run(folder, logs):
+    for corner, text in logs.items():
+        path = Path(folder, "spec", "model_transient", corner)
+        path.mkdir(parents=True)
+        (path / "run.log").write_text(text)
+    return datasheet.Config(Path(folder, "neesa.toml"), [{"name": name} for name in CORNERS],
+                            [TRANSIENT], [])
+
+
+def reads(five, eight, fourteen):
+    return (f"transient_tone_mv = 0.2\ntransient_5ns_mv = {five}\ntransient_8ns_mv = {eight}\n"
+            f"transient_14ns_mv = {fourteen}\ntransient_mv = {fourteen}\n")
+
+
+@pytest.mark.parametrize("typical, slow_cold, first", [
+    ((0.4, 0.2, 0.1), (0.9, 0.5, 0.3), 5),
+    ((0.4, 0.2, 0.1), (5.5, 11.1, 0.34), 14),
+    ((0.4, 0.2, 0.1), (5.5, 0.8, 0.3), 8),
+    ((0.4, 1.2, 0.1), (0.5, 0.8, 0.3), 14),
+    ((0.4, 0.2, 0.1), (5.5, 11.1, 1.3), None),
+])
+def test_model_follows_from_the_earliest_read_that_stays_within_1_mv(tmp_path, typical, slow_cold,
+                                                                     first):
+    config = transient_run(tmp_path, {"typical": reads(*typical), "slow_cold": reads(*slow_cold)})
+    table = datasheet.read_model_hold(tmp_path, config)
+    assert table == {"typical": list(typical), "slow_cold": list(slow_cold)}
+    assert datasheet.model_follows_from(table) == first
+
+
+def test_model_hold_without_a_read_fails(tmp_path):
+    config = transient_run(tmp_path, {"typical": reads(0.4, 0.2, 0.1),
+                                      "slow_cold": "transient_5ns_mv = 0.9\ntransient_mv = 0.3\n"})
+    with pytest.raises(datasheet.InputError, match="prints no transient_8ns_mv"):
+        datasheet.read_model_hold(tmp_path, config)
+
+
+def test_model_hold_statement_names_the_read(tmp_path):
+    table = {"typical": [0.4, 0.2, 0.1], "slow_cold": [5.5, 11.1, 0.34]}
+    text = " ".join(datasheet.model_hold_lines(table, "the run"))
+    assert "From 14 ns into the hold on" in text
+    assert "11.1" in text
