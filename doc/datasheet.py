@@ -485,7 +485,8 @@ def read_model_hold(run, config):
         fail(config.path, "no row judges a model_transient figure")
     table = {}
     for corner in specs[0].get("corners", config.corner_names):
-        path = Path(run, "spec", "model_transient", corner, "run.log")
+        # a bench that runs a command logs to command.log, a deck to run.log
+        path = Path(run, "spec", "model_transient", corner, "command.log")
         figures = read_log_figures(path)
         reads = []
         for after in MODEL_READS_NS:
@@ -518,10 +519,10 @@ def model_hold_lines(table, label):
                    "stage that samples earlier than that must not take its held value from the "
                    "model.")
     lines = paragraph(
-        f"The model_transient bench of {label} steps the input between full-scale levels at "
-        f"20 MS/s and reads the held value {reads} ns after F2 rises, on the extracted cells and "
-        "on the model with parameters from the same corner. The table gives the largest "
-        f"difference of each read over the steps, in mV. {verdict}")
+        f"The figures below are from the model_transient bench of {label}. The bench steps the "
+        f"input between full-scale levels at 20 MS/s and reads the held value {reads} ns after F2 "
+        "rises, on the extracted cells and on the model with parameters from the same corner. The "
+        f"table gives the largest difference of each read over the steps, in mV. {verdict}")
     cells = [[corner] + [number(value) for value in values] for corner, values in table.items()]
     header = ["Corner"] + [f"{read} ns" for read in MODEL_READS_NS]
     return lines + list_table("Model against the transistors after a full-scale step", header,

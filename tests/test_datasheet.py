@@ -262,7 +262,7 @@ def transient_run(folder, logs):
     for corner, text in logs.items():
         path = Path(folder, "spec", "model_transient", corner)
         path.mkdir(parents=True)
-        (path / "run.log").write_text(text)
+        (path / "command.log").write_text(text)
     return datasheet.Config(Path(folder, "neesa.toml"), [{"name": name} for name in CORNERS],
                             [TRANSIENT], [])
 
