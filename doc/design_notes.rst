@@ -170,6 +170,15 @@ candidate, needs wider folding-source rows than the drawn OTA has, for targets t
 figure already within 0.9 mV at every corner. After these three attempts both targets stand in
 signoff/pending with their best figures.
 
+The figures in signoff/pending are those of the current design, with the flip gates widened and
+the OTA resized, from the model_transient bench's transistor runs in the comparison run of
+Sign-off time (extraction). The bench takes slewing to end where the output's slope, once the
+error has fallen to 40 % of the step, drops below half the slew rate between the error's 60 and
+40 % crossings: 4.17 ns after F2 rises at slow_cold, 5.13 ns at slow_hot and 4.41 ns at
+typical. The held value is 0.346 mV from
+its end-of-hold value 14 ns into the hold at slow_cold, 0.210 mV at slow_hot and 0.150 mV at
+typical.
+
 OTA headroom at 1.7 V
 ---------------------
 With the larger currents the pmos cascode kept only 63 mV of vds - vdsat with its output at 1.2 V
@@ -257,14 +266,130 @@ in mV:
      - 106
      - 107
 
-Two devices miss the 100 mV rule at slow_cold. With vcm at 0.93 V the output's top is 1.23 V at
-1.7 V, and the folding source (vdsat 0.171 V) and the pmos cascode (0.109 V) need 0.28 V of the
-0.47 V left, so the cascode keeps 72 mV. With vcm at 0.87 V the summing nodes sit 30 mV lower and
-the tail keeps 93 mV. Moving vbpc only trades the cascode's margin against the source's (their sum
-is 189 mV), so the fix is a lower saturation voltage in the drawn OTA (wider cascodes and
-sources), which was not made. The shortfall stands in signoff/pending. The rows that it could
-move are met at both ends of the range: the phase margins, and the IP's own held error at vcm of
-0.87 and 0.93 V (function_vcm).
+Two devices missed the 100 mV rule at slow_cold. With vcm at 0.93 V the output's top is 1.23 V at
+1.7 V, and the folding source (vdsat 0.171 V) and the pmos cascode (0.109 V) needed 0.28 V of the
+0.47 V left, so the cascode kept 72 mV. With vcm at 0.87 V the summing nodes sit 30 mV lower and
+the tail kept 93 mV. Moving vbpc only trades the cascode's margin against the source's (their sum
+was 189 mV), and a wider cascode does not help, because its vds - vdsat is vbpc + |Vtp| - Vout
+whatever its width, while its gates load the folding node.
+
+The folding sources were therefore shortened from 8/1 to 8/0.6 at the same drain area, which
+took their vdsat at slow_cold from 0.171 to 0.142 V, and the tail from 5/1 to 5/0.6 (vdsat
+0.093 V). The vbpc diode went from 1.35 to 1.85 um wide, which raises vbpc so that the cascode
+gets the room that the source gave up. The bias block's pmos units (the folding-source reference,
+the vbnc and tail sources and the replica's 18 units) and its tail reference and replica tail
+follow the same lengths, so that the sinks' current still matches what vbcm sets, and the vbnc
+diode went from 1.25 to 1.2 um long. layout/ota.py draws the sources and tail rows at the new
+length. The same headroom run after the change (schematic), in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - slow_cold 0.87 V
+     - slow_cold 0.93 V
+     - fast_hot 0.87 V
+     - fast_hot 0.93 V
+   * - tail
+     - 111
+     - 162
+     - 164
+     - 215
+   * - input pair
+     - 1161
+     - 1109
+     - 1194
+     - 1141
+   * - folding source
+     - 109
+     - 109
+     - 150
+     - 150
+   * - pmos cascode
+     - 171
+     - 111
+     - 294
+     - 234
+   * - nmos cascode
+     - 159
+     - 219
+     - 114
+     - 174
+   * - sink
+     - 140
+     - 141
+     - 112
+     - 113
+
+Every device keeps at least 109 mV at slow_cold and 112 mV at fast_hot over the vcm tolerance,
+and the ota-headroom-vcm row left signoff/pending. The folding-node pole, from
+benches/ota_fold.sp (the current gain from the folding node through the pmos cascode to the
+held output, ``signoff sim crossings/crossings.toml ota_fold --corner slow_cold,fast_hot
+--at vcm=0.87,0.93``, OTA extracted, bias schematic), was 666 to 675 MHz before the change and is
+644 to 669 MHz after it: the shorter sources add no capacitance to the folding node, and their
+lower output resistance moves the pole by at most 3 %. The open-loop gain of the
+extracted OTA (``signoff run signoff/ota.toml``, bias block as schematic) fell from 67.18 to
+65.88 dB at fast_hot, its worst corner, because the shorter folding sources have less output
+resistance; the 60 dB row keeps 5.9 dB. The folding pole's factor over the differential crossover
+fell from 3.8 and 3.6 to 3.6 and 3.4 (slow_cold and fast_hot), under the plan's 4, and stands in
+signoff/pending; the margins that it protects are met, at least 67.9 degrees in sampling and 73.6
+in hold over the vcm tolerance, both at slow_cold with vcm at 0.93 V, and 72.4 and 79.0 degrees
+at slow_cold and 0.9 V (the stability bench in the comparison run of Sign-off time). The noise at
+typical and 85 C is 239.13 uV in the same run, against 237.81 uV before the change.
+
+The offset's sigma rose with the change, by 18 to 23 % at each corner of its row: from 0.144 to
+0.173 mV at typical, 0.121 to 0.148 mV at slow_cold and 0.195 to 0.230 mV at fast_hot (30
+samples a corner, on the design before and after the resize, with the offset bench at 0.05 ns
+before its last four lead-in periods went to a relative tolerance of 1e-4). The
+folding sources lost 40 % of their gate area, and their current mismatch reaches the input
+through the ratio of their transconductance to the pair's, which is the likely cause; no run
+isolated it. The offset row's \|mean\| + 3 sigma is 0.706 mV at fast_hot against 1.5 mV, and
+offset_sigma keeps its stretch limit of 0.267 mV.
+
+INL at the top of the vcm tolerance
+-----------------------------------
+The headroom fix was meant to bring the INL at slow_cold with vcm at 0.93 V from 0.28 mV to at
+most 0.12 mV. It did not: the figures below are from ``signoff sim signoff/neesa.toml transfer
+--corner slow_cold --at vcm=0.93`` on the changed design, one run each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Netlist
+     - INL
+     - Gain error
+   * - 1: folding sources and tail shortened, vbpc raised (kept)
+     - OTA, CMFB, sampler extracted
+     - 0.281 mV
+     - 0.160 %
+   * - the same with the next stage's switch held open (next_stage = 0)
+     - OTA, CMFB, sampler extracted
+     - 0.054 mV
+     - 0.131 %
+   * - the same as attempt 1
+     - schematic
+     - 0.295 mV
+     - 0.097 %
+   * - 2: vbpc diode widened further, from 1.85 to 2.6 um
+     - schematic
+     - 0.326 mV
+     - 0.098 %
+   * - 3: OTA current 22 % higher (tail 48 units, folding sources 44, the replica following)
+     - schematic
+     - 0.260 mV
+     - 0.099 %
+
+With the switch held open the INL is 0.054 mV, so what is left is the specified load, not the
+OTA's headroom. The far plate of the next stage's capacitor floats while Neesa tracks, so at the
+start of each hold it sits as far from vcm as the output has stepped (up to 0.5 V a side between
+the transfer bench's alternating levels), and the nfet_01v8 switch, whose source is at vcm and
+whose gate is 1.7 V, is near its threshold at slow_cold and is still pulling it back at the end of
+the hold. That current flows through the held output's closed-loop impedance, about 1/(beta gm),
+and the levels after the largest steps (+0.45 V after -0.6 V, -0.45 V after +0.6 V) lose about
+0.4 mV. More headroom made it worse (attempt 2), and 22 % more current, which raises gm by about
+as much, took off only 12 % (attempt 3) for 160 uA. The 0.12 mV target therefore stands in
+signoff/pending with the figure of the sign-off run, and the inl_vcm row (1.5 mV) is met.
 
 Tracking linearity at the slow corners
 --------------------------------------
@@ -273,8 +398,8 @@ and at 100/200 61.4 dB at slow_cold and 71.4 dB at slow_hot (schematic). The pla
 budget is not met near 1.0 V at slow_cold, where the pfet_01v8 is off, and it stands in
 signoff/pending as a missed target. The project's sfdr_slow row holds the sfdr bench to the
 specification's stretch figure of 55 dB at slow_cold and slow_hot, and the plan's own target
-there, 60 dB, is listed in signoff/pending while it is missed. The wider gates load the clock generator, whose F1 and F1b
-drivers were widened 2.5 times.
+there, 60 dB, is listed in signoff/pending while it is missed. The wider gates load the clock
+generator, whose F1 and F1b drivers were widened 2.5 times.
 
 Noise rose with the OTA current
 -------------------------------
@@ -375,20 +500,21 @@ datasheet states the vcm range for the specified load.
 Model settling after slewing
 ----------------------------
 The model's time constant was fitted on the error's fall from 5 % to 0.5 % of the step, which
-straddles the end of slewing, so at slow_hot it came out 0.32 ns against 0.66 ns at typical, and
-5 ns into the hold the model was 119 mV from final where the transistors were 41 mV. The bench now
+straddles the end of slewing, so at slow_hot it came out 0.32 ns against 0.66 ns at typical, and 5
+ns into the hold the model was 119 mV from final where the transistors were 41 mV. The bench now
 fits the time constant on the tail, from 0.2 % to 0.02 % of the step, and finds the knee where the
 slew line meets that tail taken back in time, so the model slews to the knee and then settles with
-the tail's time constant. The step with the slower tail gives both the time constant and the
-knee. The sampling instant comes from a rising and a falling input ramp through zero, whose frozen
-charges give the instant at which F1e froze them. The new model_transient bench runs the sfdr
-bench's 64-sample tone and full-scale steps of both signs, read 5, 8 and 14 ns into the hold, on
-its own transistors and on the model. At slow_cold and fast_cold the tail taken back in time
-lies above the slew line over the whole step, because a slower part (about 2.6 ns between 5 % and
-0.5 % of the step at slow_cold) follows the slew before the 1.6 ns tail, so no knee exists. There
-the knee is put at 5 % of the step, where the old fit window began, provided the tail starts
-within 100 time constants of it. The figures of ``signoff run signoff/neesa.toml`` at the commit
-that wrote the README's table, with the OTA, CMFB and sampler extracted:
+the tail's time constant. The step with the slower tail gives both the time constant and the knee.
+The sampling instant comes from a rising and a falling input ramp through zero, whose frozen charges
+give the instant at which F1e froze them. The new model_transient bench runs the sfdr bench's
+64-sample tone and full-scale steps of both signs, read 5, 8 and 14 ns into the hold, on its own
+transistors and on the model. At slow_cold and fast_cold the tail taken back in time lies above the
+slew line over the whole step, because a slower part (about 2.6 ns between 5 % and 0.5 % of the step
+at slow_cold before the resize) follows the slew before the tail, so no knee exists. There the knee
+is put at 5 % of the step, where the old fit window began, provided the tail starts within 100 time
+constants of it. The figures of the design after the OTA's resize, from the model benches of the
+comparison run in Sign-off time, with the OTA, CMFB and sampler extracted (the sign-off run prints
+the same figures, because every run is deterministic):
 
 .. list-table::
    :header-rows: 1
@@ -402,40 +528,40 @@ that wrote the README's table, with the OTA, CMFB and sampler extracted:
      - 14 ns, mV
      - model_agreement, mV
    * - typical
-     - 2.10
-     - 0.40
-     - 0.168
-     - 8.0
-     - 0.26
-     - 0.029
-     - 0.010
+     - 1.82
+     - 0.59
+     - 0.161
+     - 1.37
+     - 0.139
+     - 0.028
+     - 0.009
    * - slow_cold
-     - 1.61
+     - 1.50
      - 5.0
-     - 0.290
-     - 5.5
-     - 11.1
-     - 0.337
-     - 0.123
+     - 0.283
+     - 2.91
+     - 11.9
+     - 0.296
+     - 0.114
    * - slow_hot
-     - 1.94
-     - 3.49
-     - 0.154
-     - 33.2
-     - 0.22
+     - 1.88
+     - 3.84
+     - 0.150
+     - 22.4
+     - 0.405
+     - 0.016
      - 0.011
-     - 0.014
    * - fast_cold
-     - 0.50
+     - 0.61
      - 5.0
      - 
      - 
      - 
      - 
-     - 0.007
+     - 0.006
    * - fast_hot
-     - 1.10
-     - 1.26
+     - 0.87
+     - 0.72
      - 
      - 
      - 
@@ -443,9 +569,11 @@ that wrote the README's table, with the OTA, CMFB and sampler extracted:
      - 0.006
 
 model_transient runs at typical, slow_cold and slow_hot only. The model still differs from the
-transistors by up to 33 mV 5 ns into the hold and 11 mV at 8 ns, because a slew line and one tail
-cannot follow the transistors' knee, and those figures are printed but not judged. From 14 ns on
-and at the end of every hold the model is within 0.34 mV, and model_sndr at slow_hot is 63.86 dB.
+transistors by up to 22.4 mV 5 ns into the hold (slow_hot) and 11.9 mV at 8 ns (slow_cold),
+because a slew line and one tail cannot follow the transistors' knee, and those figures are
+printed but not judged. From 14 ns on and at the end of every hold the model is within 0.30 mV,
+and model_sndr at slow_hot is 63.87 dB. The datasheet states from how far into the hold the
+model follows the transistors within 1 mV at each corner.
 
 The tests of benches/model.py use synthetic waveforms with known slew, knee, tail, tracking delay
 and held values, with unequal values in both orders where a worst is taken. Each of these single
@@ -642,8 +770,9 @@ schematic and above the row's 55 dB.
 
 Run times with the drawn core
 -----------------------------
-Wall time of each simulation in the clean-clone CI run on 8 cores, with the OTA, CMFB and sampler
-as their extractions. Every run shares the cores with the others, so a run alone is faster.
+Wall time of each simulation in the clean-clone CI run on 8 cores, with the OTA, CMFB and sampler as
+their extractions, before the benches were changed (Sign-off time, below). Every run shares the
+cores with the others, so a run alone is faster.
 
 .. list-table::
    :header-rows: 1
@@ -695,3 +824,587 @@ run 243 s, with the other benches about 25 % slower than in the table above beca
 the cores with them. The spec check took 1,180 s, the three faults 249 s and the whole of .ci/run
 1,483 s on 8 cores. With about 7,100 CPU seconds of simulation, 2 cores would need about
 65 minutes.
+
+Sign-off time
+-------------
+The sign-off run of the drawn core at the fourth review spent 17,400 CPU seconds on the rows of
+signoff/neesa.toml and about 1,100 on its faults (one ngspice thread a run, from the run
+folders), and make test about 18,700, which a 2-core machine would need about 150 minutes for.
+Every clocked bench starts from start values and runs twelve lead-in periods, which only the
+20 mV common-mode gate reads, and most of its steps were spent there at the 0.1 ns limit. The
+benches were changed by their own means; no row, corner or sample was dropped and no period was
+taken out of a lead-in:
+
+- function, transfer, startup, sfdr and the transients of the model benches run the lead-in
+  with ngspice's own steps (``set nostepsizelimit`` up to a ``stop when`` 5 ns before the first
+  measured F1e fall) and the old step limit from there on. The model bench does this through
+  one function, ``stepped_tran``, that writes the lines into each of its decks.
+- offset runs the same lead-in, its last four periods at a relative tolerance of 1e-4, and the
+  measured periods at a 0.05 ns step and 1e-4 (below).
+- stability and noise, which freeze the clock, take the solver's own steps up to 300 ns and the
+  0.1 ns limit over the last period, which holds both freeze instants. The stability bench's AC
+  sweeps take 10 points a decade to 1 GHz, except the zero-input differential sweeps, which keep
+  20 points a decade to 10 GHz.
+
+Three attempts at the budget are recorded.
+
+1. Fine steps only in windows across each sampling edge and each read of the measured periods,
+   in every clocked bench. On the design before the OTA's resize, ten benches took 4,353 CPU
+   seconds against 11,045 (``signoff sim signoff/neesa.toml`` with the ten benches, -j 4, in
+   the old and the changed tree), but their figures moved past the 2 % rule: the offset by up
+   to 22 uV, the INL at fast_hot by 0.034 mV (two levels 31 uV off), the model agreement by
+   0.06 mV, sfdr at typical by 1.25 dB and function's held value at slow_cold with vcm at 0.93 V
+   by 0.37 mV. Not kept.
+2. The lead-in at the solver's own steps and the old limit from 5 ns before the first measured
+   edge, in every clocked bench, with the offset bench's own change below. Kept.
+3. The offset bench at its old 0.1 ns step and a relative tolerance of 1e-4 from the first
+   measured edge: it cost as much as 0.05 ns at 1e-4 (about 27 s a run on that design), so it
+   gave nothing. Not kept.
+
+The offset bench
+~~~~~~~~~~~~~~~~
+The old bench (0.1 ns from the start, relative tolerance 1e-3) was not itself accurate to the
+2 uV that its offset_input_cm row needs: against a reference run at 0.025 ns and 1e-4 throughout,
+the same deck otherwise, it was up to 38 uV off on a mismatch sample, and on one sample (13 at
+typical, on the design before the resize) its held value jittered between 321 and 365 uV from
+period to period where a run at 0.05 ns was smooth. The
+changed bench is therefore compared with the reference, and the old bench's figures are kept
+beside it. Variants tried on the three samples at typical that were furthest from the
+reference, each a hand run of the sample's deck from ``signoff sim signoff/neesa.toml offset
+--corner typical`` with its lines edited, all fifteen at once on 8 cores (CPU seconds from GNU
+time, the mean of the three; the machine was loaded, so only the ratios count):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step from 620 ns
+     - Relative tolerance
+     - Sample 7, uV from reference
+     - Sample 8
+     - Sample 9
+     - CPU s a run
+   * - 0.05 ns
+     - 1e-4 from 620 ns (attempt 2 as first made)
+     - -2.37
+     - +1.10
+     - -2.25
+     - 48.8
+   * - 0.03 ns
+     - 1e-4 from 620 ns
+     - -0.77
+     - +1.99
+     - -0.36
+     - 59.0
+   * - 0.05 ns
+     - 1e-4 from 420 ns (kept)
+     - -1.64
+     - +0.58
+     - -0.73
+     - 58.7
+   * - 0.03 ns
+     - 1e-4 from 420 ns
+     - -0.02
+     - +1.47
+     - +0.31
+     - 66.0
+   * - 0.05 ns
+     - 1e-4 throughout
+     - -1.52
+     - +0.48
+     - -1.51
+     - 73.5
+
+The 0.03 ns step fixed samples 7 and 9 but moved sample 8 the other way, so the rest of the
+error came from the common mode that the lead-in leaves at 1e-3 (its cm_first was 0.3 to
+0.8 mV from the reference's). The last four lead-in periods at 1e-4 cost the same as the finer
+step and leave a smaller worst error (1.64 against 1.99 uV); both together cost 12 % more for
+0.17 uV less, and the whole lead-in at 1e-4 costs a quarter more for none. The bench keeps the
+0.05 ns step, with 1e-4 from 420 ns on.
+
+Figures of the offset bench, old, changed and reference, on the design of this commit, at every
+corner of the offset_input_cm row and on the 30 mismatch samples at typical (``signoff sim
+signoff/neesa.toml offset --corner typical`` and ``--corner slow_cold,slow_hot,fast_cold,fast_hot
+--samples 0``, in three trees that differ only in benches/offset.sp). Every changed figure is
+within 1.64 uV of the reference; 26 of the old bench's 40 are more than 2 uV off:
+
+.. csv-table::
+   :header: Run, Old bench mV, New bench mV, Reference mV, New - reference uV, Old - reference uV
+
+   fast_cold_input_cm_-0.05, -0.030254, -0.033324, -0.033224, -0.10, +2.97
+   fast_cold_input_cm_0.05, 0.028670, 0.025735, 0.025830, -0.10, +2.84
+   fast_hot_input_cm_-0.05, -0.031653, -0.031441, -0.031389, -0.05, -0.26
+   fast_hot_input_cm_0.05, 0.026670, 0.027793, 0.027862, -0.07, -1.19
+   slow_cold_input_cm_-0.05, -0.021599, -0.021783, -0.021720, -0.06, +0.12
+   slow_cold_input_cm_0.05, 0.025603, 0.025480, 0.025555, -0.07, +0.05
+   slow_hot_input_cm_-0.05, -0.023056, -0.023053, -0.023016, -0.04, -0.04
+   slow_hot_input_cm_0.05, 0.023305, 0.023434, 0.023464, -0.03, -0.16
+   typical_input_cm_-0.05, -0.025358, -0.026097, -0.026141, +0.04, +0.78
+   typical_input_cm_0.05, 0.027662, 0.026115, 0.026080, +0.03, +1.58
+   typical_sample_1, -0.020512, -0.025672, -0.025519, -0.15, +5.01
+   typical_sample_2, -0.239322, -0.247802, -0.247114, -0.69, +7.79
+   typical_sample_3, -0.141531, -0.145780, -0.145368, -0.41, +3.84
+   typical_sample_4, 0.373376, 0.353723, 0.353608, +0.11, +19.77
+   typical_sample_5, -0.180457, -0.187017, -0.187054, +0.04, +6.60
+   typical_sample_6, 0.084915, 0.098811, 0.098217, +0.59, -13.30
+   typical_sample_7, -0.205567, -0.205256, -0.203617, -1.64, -1.95
+   typical_sample_8, 0.258895, 0.253567, 0.252985, +0.58, +5.91
+   typical_sample_9, -0.254775, -0.272730, -0.272003, -0.73, +17.23
+   typical_sample_10, 0.031381, 0.029748, 0.029619, +0.13, +1.76
+   typical_sample_11, 0.102659, 0.090758, 0.091050, -0.29, +11.61
+   typical_sample_12, 0.214728, 0.211109, 0.210743, +0.37, +3.98
+   typical_sample_13, 0.212792, 0.216143, 0.215901, +0.24, -3.11
+   typical_sample_14, 0.095593, 0.096069, 0.096037, +0.03, -0.44
+   typical_sample_15, 0.397381, 0.402578, 0.402965, -0.39, -5.58
+   typical_sample_16, 0.072117, 0.066386, 0.066137, +0.25, +5.98
+   typical_sample_17, 0.029848, 0.032719, 0.032728, -0.01, -2.88
+   typical_sample_18, 0.055350, 0.067424, 0.067302, +0.12, -11.95
+   typical_sample_19, -0.096479, -0.095656, -0.095528, -0.13, -0.95
+   typical_sample_20, 0.108585, 0.114548, 0.113508, +1.04, -4.92
+   typical_sample_21, 0.015749, 0.014075, 0.013953, +0.12, +1.80
+   typical_sample_22, -0.092887, -0.105738, -0.105358, -0.38, +12.47
+   typical_sample_23, -0.086786, -0.097586, -0.097301, -0.29, +10.51
+   typical_sample_24, -0.102469, -0.104395, -0.104329, -0.07, +1.86
+   typical_sample_25, -0.123046, -0.133134, -0.132702, -0.43, +9.66
+   typical_sample_26, -0.043269, -0.045525, -0.045458, -0.07, +2.19
+   typical_sample_27, 0.015108, 0.018444, 0.018494, -0.05, -3.39
+   typical_sample_28, -0.017912, -0.029106, -0.028908, -0.20, +11.00
+   typical_sample_29, -0.169853, -0.208560, -0.207533, -1.03, +37.68
+   typical_sample_30, 0.188967, 0.203602, 0.202125, +1.48, -13.16
+
+The other benches
+~~~~~~~~~~~~~~~~~
+Figures before and after, on the design of this commit, from ``signoff sim signoff/neesa.toml
+function transfer startup sfdr stability noise model model_sndr model_transient -j 2`` in the
+changed tree and ``-j 3`` in a tree with the old benches, run at the same time. Every run of
+every row's corners is in the table; the largest change of each judged figure is far inside 2 %
+of the tightest limit that it feeds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Largest change
+     - Where
+     - 2 % of its tightest limit
+   * - function
+     - held_error_mv
+     - +0.004
+     - slow_cold_vcm_0.87
+     - 0.102
+   * - function
+     - end_error_mv
+     - +0.0041
+     - slow_cold_vcm_0.87
+     - 0.102
+   * - function
+     - idd_ma
+     - +0.000411
+     - slow_hot
+     - 0.032
+   * - model
+     - agreement_mv
+     - +0.0004
+     - fast_cold
+     - 0.02
+   * - model_sndr
+     - sndr_db
+     - +0
+     - slow_hot
+     - 1
+   * - model_transient
+     - transient_mv
+     - -0.0035
+     - typical
+     - 0.02
+   * - noise
+     - noise_uv
+     - +0.002
+     - typical_temp_85
+     - 6
+   * - sfdr
+     - sfdr_db
+     - -0.059
+     - typical
+     - 1.1
+   * - stability
+     - pm_sample_deg
+     - -0.0707
+     - slow_cold
+     - 1.2
+   * - stability
+     - pm_hold_deg
+     - -0.0757
+     - fast_cold
+     - 1.2
+   * - stability
+     - pm_cm_sample_deg
+     - -0.073
+     - slow_cold_vcm_0.87
+     - 0.9
+   * - stability
+     - pm_cm_hold_deg
+     - -0.042
+     - fast_cold
+     - 0.9
+   * - startup
+     - held_error_mv
+     - +0.0007
+     - fast_cold
+     - 0.102
+   * - transfer
+     - gain_error_pct
+     - +3.78e-05
+     - fast_cold
+     - 0.012
+   * - transfer
+     - inl_mv
+     - +8.97e-05
+     - typical
+     - 0.03
+
+.. csv-table::
+   :header: Bench, Run, Figure, Before, After
+
+   function, fast_cold, held_error_mv, 1.0489, 1.0497
+   function, fast_cold, end_error_mv, 0.8774, 0.8776
+   function, fast_cold, idd_ma, 1.04852, 1.04813
+   function, fast_hot, held_error_mv, 1.0244, 1.0249
+   function, fast_hot, end_error_mv, 0.9232, 0.9236
+   function, fast_hot, idd_ma, 1.07239, 1.07265
+   function, slow_cold, held_error_mv, 0.8658, 0.8651
+   function, slow_cold, end_error_mv, 0.7788, 0.7781
+   function, slow_cold, idd_ma, 1.00638, 1.00658
+   function, slow_cold_vcm_0.87, held_error_mv, 0.866, 0.87
+   function, slow_cold_vcm_0.87, end_error_mv, 0.7573, 0.7614
+   function, slow_cold_vcm_0.87, idd_ma, 1.00648, 1.00619
+   function, slow_cold_vcm_0.93, held_error_mv, 7.9709, 7.9725
+   function, slow_cold_vcm_0.93, end_error_mv, 1.8679, 1.8682
+   function, slow_cold_vcm_0.93, idd_ma, 1.00622, 1.0064
+   function, slow_hot, held_error_mv, 0.9615, 0.9614
+   function, slow_hot, end_error_mv, 0.9103, 0.9103
+   function, slow_hot, idd_ma, 1.02431, 1.02472
+   function, slow_hot_vcm_0.87, held_error_mv, 0.9492, 0.9488
+   function, slow_hot_vcm_0.87, end_error_mv, 0.8805, 0.8801
+   function, slow_hot_vcm_0.87, idd_ma, 1.02428, 1.02388
+   function, slow_hot_vcm_0.93, held_error_mv, 1.0001, 1.0002
+   function, slow_hot_vcm_0.93, end_error_mv, 0.9647, 0.965
+   function, slow_hot_vcm_0.93, idd_ma, 1.02427, 1.02463
+   function, typical, held_error_mv, 0.9304, 0.9303
+   function, typical, end_error_mv, 0.8244, 0.8244
+   function, typical, idd_ma, 1.03268, 1.03284
+   model, fast_cold, agreement_mv, 0.0059, 0.0063
+   model, fast_hot, agreement_mv, 0.0054, 0.0058
+   model, slow_cold, agreement_mv, 0.1141, 0.1141
+   model, slow_hot, agreement_mv, 0.0111, 0.0111
+   model, typical, agreement_mv, 0.0094, 0.0093
+   model_sndr, slow_hot, sndr_db, 63.868, 63.868
+   model_transient, slow_cold, transient_mv, 0.2959, 0.2959
+   model_transient, slow_hot, transient_mv, 0.1502, 0.1502
+   model_transient, typical, transient_mv, 0.164, 0.1605
+   noise, slow_hot_temp_85, noise_uv, 230.952, 230.953
+   noise, typical_temp_85, noise_uv, 239.124, 239.126
+   sfdr, slow_cold, sfdr_db, 59.909, 59.909
+   sfdr, slow_hot, sfdr_db, 69.986, 69.987
+   sfdr, typical, sfdr_db, 82.953, 82.894
+   stability, fast_cold, pm_sample_deg, 76.2639, 76.262
+   stability, fast_cold, pm_hold_deg, 78.2787, 78.203
+   stability, fast_cold, pm_cm_sample_deg, 103.835, 103.764
+   stability, fast_cold, pm_cm_hold_deg, 93.1603, 93.1183
+   stability, fast_hot, pm_sample_deg, 77.0019, 76.9974
+   stability, fast_hot, pm_hold_deg, 79.5889, 79.5329
+   stability, fast_hot, pm_cm_sample_deg, 103.832, 103.816
+   stability, fast_hot, pm_cm_hold_deg, 93.6348, 93.6276
+   stability, slow_cold, pm_sample_deg, 72.4776, 72.4069
+   stability, slow_cold, pm_hold_deg, 79.0036, 79.0104
+   stability, slow_cold, pm_cm_sample_deg, 101.437, 101.382
+   stability, slow_cold, pm_cm_hold_deg, 87.9665, 87.97
+   stability, slow_cold_next_stage_0, pm_sample_deg, 73.0982, 73.0392
+   stability, slow_cold_next_stage_0, pm_hold_deg, 70.7302, 70.7628
+   stability, slow_cold_next_stage_0, pm_cm_sample_deg, 101.421, 101.36
+   stability, slow_cold_next_stage_0, pm_cm_hold_deg, 86.4476, 86.4389
+   stability, slow_cold_vcm_0.87, pm_sample_deg, 75.8935, 75.8238
+   stability, slow_cold_vcm_0.87, pm_hold_deg, 79.9454, 79.9465
+   stability, slow_cold_vcm_0.87, pm_cm_sample_deg, 101.374, 101.301
+   stability, slow_cold_vcm_0.87, pm_cm_hold_deg, 87.1084, 87.1138
+   stability, slow_cold_vcm_0.93, pm_sample_deg, 67.9038, 67.8855
+   stability, slow_cold_vcm_0.93, pm_hold_deg, 73.6125, 73.6309
+   stability, slow_cold_vcm_0.93, pm_cm_sample_deg, 101.58, 101.544
+   stability, slow_cold_vcm_0.93, pm_cm_hold_deg, 89.991, 89.9802
+   stability, slow_hot, pm_sample_deg, 77.0584, 77.0135
+   stability, slow_hot, pm_hold_deg, 80.7837, 80.7797
+   stability, slow_hot, pm_cm_sample_deg, 101.439, 101.393
+   stability, slow_hot, pm_cm_hold_deg, 88.2804, 88.2683
+   stability, slow_hot_next_stage_0, pm_sample_deg, 77.2122, 77.209
+   stability, slow_hot_next_stage_0, pm_hold_deg, 75.5276, 75.5416
+   stability, slow_hot_next_stage_0, pm_cm_sample_deg, 101.434, 101.394
+   stability, slow_hot_next_stage_0, pm_cm_hold_deg, 86.1793, 86.1787
+   stability, slow_hot_vcm_0.87, pm_sample_deg, 77.9194, 77.8825
+   stability, slow_hot_vcm_0.87, pm_hold_deg, 80.5841, 80.5804
+   stability, slow_hot_vcm_0.87, pm_cm_sample_deg, 101.424, 101.415
+   stability, slow_hot_vcm_0.87, pm_cm_hold_deg, 88.3003, 88.2985
+   stability, slow_hot_vcm_0.93, pm_sample_deg, 76.0814, 76.0407
+   stability, slow_hot_vcm_0.93, pm_hold_deg, 81.4005, 81.3924
+   stability, slow_hot_vcm_0.93, pm_cm_sample_deg, 101.479, 101.406
+   stability, slow_hot_vcm_0.93, pm_cm_hold_deg, 88.5851, 88.5661
+   stability, typical, pm_sample_deg, 77.5294, 77.4927
+   stability, typical, pm_hold_deg, 79.2919, 79.2751
+   stability, typical, pm_cm_sample_deg, 102.475, 102.452
+   stability, typical, pm_cm_hold_deg, 91.1679, 91.1348
+   stability, typical_next_stage_0, pm_sample_deg, 77.6488, 77.6303
+   stability, typical_next_stage_0, pm_hold_deg, 76.3337, 76.2918
+   stability, typical_next_stage_0, pm_cm_sample_deg, 102.451, 102.413
+   stability, typical_next_stage_0, pm_cm_hold_deg, 89.4092, 89.3843
+   stability, typical_vcm_0.87, pm_sample_deg, 77.7819, 77.7793
+   stability, typical_vcm_0.87, pm_hold_deg, 79.0962, 79.0759
+   stability, typical_vcm_0.87, pm_cm_sample_deg, 102.405, 102.351
+   stability, typical_vcm_0.87, pm_cm_hold_deg, 91.3085, 91.2667
+   stability, typical_vcm_0.93, pm_sample_deg, 77.1156, 77.0766
+   stability, typical_vcm_0.93, pm_hold_deg, 79.6119, 79.5981
+   stability, typical_vcm_0.93, pm_cm_sample_deg, 102.553, 102.554
+   stability, typical_vcm_0.93, pm_cm_hold_deg, 91.0156, 90.9917
+   startup, fast_cold, held_error_mv, 0.8777, 0.8784
+   startup, fast_hot, held_error_mv, 0.9249, 0.9252
+   startup, slow_cold, held_error_mv, 0.7787, 0.778
+   startup, slow_hot, held_error_mv, 0.9105, 0.9106
+   startup, typical, held_error_mv, 0.8244, 0.8244
+   transfer, fast_cold, gain_error_pct, 0.145031, 0.145069
+   transfer, fast_cold, inl_mv, 0.00636171, 0.00641979
+   transfer, fast_hot, gain_error_pct, 0.153551, 0.153581
+   transfer, fast_hot, inl_mv, 0.00350702, 0.00350454
+   transfer, slow_cold, gain_error_pct, 0.127223, 0.127223
+   transfer, slow_cold, inl_mv, 0.0463203, 0.0463421
+   transfer, slow_cold_vcm_0.87, gain_error_pct, 0.127241, 0.127267
+   transfer, slow_cold_vcm_0.87, inl_mv, 0.064568, 0.0645196
+   transfer, slow_cold_vcm_0.93, gain_error_pct, 0.176743, 0.176747
+   transfer, slow_cold_vcm_0.93, inl_mv, 0.266631, 0.26663
+   transfer, slow_hot, gain_error_pct, 0.14505, 0.145062
+   transfer, slow_hot, inl_mv, 0.039735, 0.0398204
+   transfer, typical, gain_error_pct, 0.129673, 0.129667
+   transfer, typical, inl_mv, 0.0460149, 0.0461047
+
+CPU seconds of one bench at typical, the old and the changed bench run side by side with -j 1
+each (``signoff sim signoff/neesa.toml BENCH --corner typical``, offset with ``--samples 2``),
+from GNU time of each command, its ngspice runs included; several pairs shared the machine at
+once, so only each pair's ratio counts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Before, CPU s a run
+     - After, CPU s a run
+     - After / before
+   * - offset
+     - 4
+     - 65.1
+     - 43.4
+     - 0.67
+   * - function
+     - 3
+     - 75.1
+     - 41.2
+     - 0.55
+   * - transfer
+     - 3
+     - 90.6
+     - 61.5
+     - 0.68
+   * - startup
+     - 1
+     - 127.9
+     - 46.4
+     - 0.36
+   * - sfdr
+     - 1
+     - 307.7
+     - 263.9
+     - 0.86
+   * - stability
+     - 4
+     - 97.6
+     - 57.5
+     - 0.59
+   * - noise
+     - 1
+     - 45.7
+     - 23.9
+     - 0.52
+   * - model
+     - 1
+     - 237.9
+     - 198.6
+     - 0.83
+   * - model_sndr
+     - 1
+     - 257.8
+     - 235.8
+     - 0.91
+   * - model_transient
+     - 1
+     - 468.4
+     - 429.8
+     - 0.92
+
+The budget
+~~~~~~~~~~
+Figures of the clean-clone CI run (.ci/run with an empty HOME on 8 cores, at the commit
+"Datasheet: from how far into the hold the model follows the transistors within 1 mV"); make
+test's CPU is user and system time from GNU time, its ngspice runs included, and each wall time
+is what the Makefile and .ci/run print:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part of make test
+     - Budget, CPU s
+     - Wall, 8 cores
+   * - pytest (254 tests) and layout
+     - 100
+     - 20 s and 2 s
+   * - signoff/neesa.toml, rows and faults
+     - 6,800
+     - 1,308 s (spec check 1,143 s, faults 164 s)
+   * - signoff/cmfb.toml, ota.toml and sampler.toml
+     - 300
+     - 5, 7 and 8 s
+   * - make test
+     - 7,500 before the macro and the stage
+     - 1,349 s (22.5 minutes) and 7,917 CPU s (7,812 user, 105 system)
+   * - the whole of .ci/run
+     -
+     - 1,356 s
+
+Each bench's runs and seconds a run, from the wall time of each run, which had one core and one
+thread (``python3 doc/runtimes.py`` on that run's build/signoff/neesa/spec and faults folders).
+The rows come to 7,428 s and the faults to 714 s, 8,142 s together against the 6,800 of the
+budget; the sum of the runs' times is above make test's CPU because a run that shares a core
+waits:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds a run
+     - Sum, s
+   * - offset
+     - 100
+     - 23 to 42 s
+     - 2917
+   * - model_transient
+     - 3
+     - 366 to 425 s
+     - 1202
+   * - stability
+     - 14
+     - 40 to 96 s
+     - 876
+   * - model
+     - 5
+     - 128 to 222 s
+     - 833
+   * - sfdr
+     - 3
+     - 210 to 230 s
+     - 667
+   * - transfer
+     - 7
+     - 35 to 44 s
+     - 273
+   * - function
+     - 9
+     - 25 to 39 s
+     - 257
+   * - model_sndr
+     - 1
+     - 184 to 184 s
+     - 184
+   * - startup
+     - 5
+     - 27 to 33 s
+     - 149
+   * - clkgen
+     - 5
+     - 7 to 8 s
+     - 38
+   * - noise
+     - 2
+     - 15 to 17 s
+     - 32
+   * - total
+     - 154
+     - 
+     - 7428
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Runs
+     - Seconds a run
+     - Sum, s
+   * - ota_pair_crossed
+     - 6
+     - 40 to 129 s
+     - 343
+   * - sampler_pmos
+     - 2
+     - 158 to 163 s
+     - 321
+   * - f1e_late
+     - 2
+     - 22 to 27 s
+     - 49
+   * - total
+     - 10
+     - 
+     - 714
+
+make test is 417 CPU seconds, 5.6 %, over its 7,500, and neesa's rows and faults are about 1,100
+over their 6,800, after the three attempts above. The offset bench is the largest part: 100 runs
+of about 29 s, of which about 16 s go to the twelve lead-in periods (the lead-in alone of sample 7
+at typical took 16.0 of the whole run's 29.7 CPU seconds on the idle machine). The lead-in stays
+whole because six periods left mismatch samples 20 to 36 mV off the common mode, past the 20 mV
+gate; with twelve the largest error over the 100 runs is 14.7 mV. model_transient comes next,
+because its figure is read sample by sample on a 64-sample tone and after each step, at the fine
+step throughout. The shortfall stands in signoff/pending with these figures. The wall time on 8
+cores, 22.5 minutes, is within the 30 minutes that CI aims at, and 7,917 CPU seconds would take
+about 66 minutes on 2 cores, within CI's 120.
+
+Figures too small to read
+-------------------------
+signoff takes a figure that seems to lack its unit's prefix for one that was not measured, and
+it failed the transfer bench's INL of 0.026 mV (typical, 85 C) and 0.046 mV (slow_hot, vcm
+0.87 V) that way while 0.063 mV passed, so a better OTA would have failed CI. The transfer bench
+now has ``as_printed = ["inl_mv"]``, and the INL's unit is held by the known-answer case of an
+INL below a tenth of a millivolt in tests/test_measurements.py, which runs the bench's own
+lines. Every bench's figures were then run once over the tolerances, on the design of this
+commit:
+
+- ``signoff sim signoff/neesa.toml function transfer offset startup sfdr stability noise clkgen
+  model model_sndr model_transient --corner typical --samples 0 --at vcm=0.87,0.93``
+  (3,356 CPU seconds);
+- the same with ``--at temp=0,85`` (3,719 CPU seconds);
+- ``signoff sim signoff/neesa.toml transfer function --corner
+  typical,slow_cold,slow_hot,fast_cold,fast_hot --samples 0 --at vcm=0.87,0.93`` (894
+  CPU seconds);
+- the offset at every corner with the input common mode 50 mV above and below vcm, the
+  offset_input_cm row, in the offset comparison above.
+
+Every row printed a figure and none was failed as not measured. The smallest figures read were an
+INL of 0.0047 mV (fast_cold, vcm 0.93 V), a model agreement of 0.0061 mV (typical, 85 C) and an
+offset without mismatch of 0.026 mV. The third run ended with a missed row, as expected: the
+function row, which judges the value that the specified load took, was 7.97 mV at slow_cold with vcm
+at 0.93 V, where the load's own switch stops settling (The specified load over vcm). Its project row
+function_vcm judges the IP's own output there (1.87 mV), and the datasheet states the vcm range of
+the specified load.
+
+Datasheet read the model bench's log under a deck's name
+--------------------------------------------------------
+The datasheet's statement of how far into the hold the model follows the transistors read
+spec/model_transient/CORNER/run.log, and its tests built the same file, but signoff logs a bench
+that runs a command to command.log, so ``make datasheet`` on the CI run stopped with the file
+missing. doc/datasheet.py now reads command.log and tests/test_datasheet.py builds what signoff
+writes for a command bench.

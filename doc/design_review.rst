@@ -5,8 +5,11 @@ The architecture was reviewed before design work by reviewers who had no part in
 the first circuit was reviewed on the schematic from ngspice runs at the corners named
 (C1 to C6), and the drawn core was reviewed from runs on its extraction and an audit of the
 records, the model and the tests (D1 to D8). E5 comes from the review of the plan for the vcm
-tolerance. Each finding was worked through with a concrete failing case. The table keeps the
-case, its severity, the fix, and the bench or run that now covers it.
+tolerance. G1 to G5 come from the review after the tolerances landed, which ran CI from a clean
+clone, and H1 to H5 from the review of the plan's changes that followed it (the sign-off time
+budget, the OTA's headroom and the stage's time budget). Each finding was worked through with
+a concrete failing case. The table keeps the case, its severity, the fix, and the bench or run
+that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -206,3 +209,91 @@ case, its severity, the fix, and the bench or run that now covers it.
      - The rows at vcm 0.87 and 0.93 V above and offset_input_cm. The headroom rule of
        100 mV is missed at slow_cold at both ends of the range (the design notes record the
        operating points), and stands in signoff/pending.
+   * - G1
+     - Sign-off cost 17,400 CPU seconds of rows and about 1,100 of faults; CI took 46 to 56
+       minutes on 8 cores and would take about 150 on 2, past CI's 120-minute limit.
+     - high
+     - The benches were made cheaper by their own means: the solver's own steps through the
+       lead-in and the old step limit from 5 ns before the first measured sampling edge on
+       (function, transfer, startup, sfdr and the model benches), the same with a finer step and
+       tolerance for the offset, the last period alone at the fine step in the frozen-clock
+       benches (stability, noise), and coarser AC sweeps where no datasheet curve is drawn. Fine
+       steps only across each sampling edge were tried first and moved the figures too far.
+     - The sign-off time table of the design notes, with make test's CPU from GNU time, and each
+       changed bench's figures before and after.
+   * - G2
+     - signoff failed the INL of 0.026 mV (typical, 85 C) and 0.046 mV (slow_hot, vcm 0.87 V) as
+       "not measured", because a figure that small seems to lack its unit's prefix; a better OTA
+       would fail CI.
+     - medium
+     - ``as_printed = ["inl_mv"]`` on the transfer bench, its unit held by the known-answer case
+       of an INL below a tenth of a millivolt; every bench's figures run once over the
+       tolerances to find any other such figure.
+     - The transfer rows at every corner and over vcm, tests/test_measurements.py, and the
+       tolerance run of the design notes.
+   * - G3
+     - With vcm at 0.93 V at slow_cold the pmos cascode kept 72 mV and the transfer bench gave an
+       INL of 0.28 mV and a gain error of 0.173 %; the tail kept 93 mV with vcm at 0.87 V.
+     - medium
+     - Folding sources, tail and the bias block's units shortened from 1 to 0.6 um, the vbpc
+       diode widened from 1.35 to 1.85 um; project rows gain_error_vcm and inl_vcm. The INL at
+       0.93 V is set by the specified load's switch, not by the OTA's headroom (three recorded
+       attempts in the design notes), and its 0.12 mV target stands in signoff/pending.
+     - The rows gain_error_vcm and inl_vcm, the headroom step of ``make crossings`` and the
+       headroom table of the design notes.
+   * - G4
+     - The offset's \|mean\| + 3 sigma at fast_hot rose from 0.465 to 0.611 mV with the F1e nfet
+       doubled from 48 to 96 um, whose charge mismatch grows with the square root of its area.
+     - low
+     - None: the row keeps its margin and the stretch row is met; recorded against the offset
+       goal of 0.5 mV. The OTA's resize for headroom (G3) raised it to 0.706 mV and the sigma by
+       18 to 23 %, recorded as a trade-off in the design notes.
+     - The offset and offset_sigma rows.
+   * - G5
+     - The model is within 0.34 mV of the transistors 14 ns into the hold but 5.5 to 33 mV off at
+       5 ns and 11 mV off at 8 ns at slow_cold.
+     - low
+     - The datasheet states from how far into the hold the model's held value follows the
+       transistors within 1 mV, from the model_transient bench's reads at 5, 8 and 14 ns.
+     - model_transient's printed figures, the datasheet's model table and
+       tests/test_datasheet.py.
+   * - H1
+     - The time budget's parts summed to 36 minutes against a 30-minute total, and it gave no
+       CPU seconds for faults and cells.
+     - high
+     - The budget is kept in CPU seconds for each part, faults and cells included, and each
+       figure is replaced by its measurement.
+     - The sign-off time table of the design notes and the README.
+   * - H2
+     - The offset bench can only be made cheaper where its figure is not made: fewer lead-in
+       periods left samples 20 to 36 mV off the common mode, and 0.1 % of the 45 fC injected at
+       the F1e edge is 45 uV.
+     - high
+     - The twelve lead-in periods stay, and only their step changes; the fine step stays from
+       5 ns before the F1e edge on. The old bench was found to be up to 38 uV from a run at
+       0.025 ns and a relative tolerance of 1e-4, so the step there is now 0.05 ns at 1e-4, the
+       last four lead-in periods run at 1e-4 too, and every figure of the row's corners and of
+       the 30 samples at typical is within 1.64 uV of that run.
+     - The offset comparison of the design notes, and the cm_valid gate of every run.
+   * - H3
+     - A wider cascode cannot give the cascode its 100 mV, because its vds - vdsat is set by vbpc,
+       and raising vbpc starves the folding source unless its vdsat falls.
+     - high
+     - The folding source's vdsat lowered from 0.171 to 0.142 V at slow_cold by a shorter device
+       at the same drain area, vbpc raised through a wider diode, the bias block's units
+       following.
+     - The headroom step of ``make crossings`` at vcm 0.87, 0.9 and 0.93 V.
+   * - H4
+     - Folding-node capacitance costs about 0.12 degree of sampling margin a femtofarad.
+     - high
+     - The cascodes keep their width; the folding sources keep their drain area. The folding
+       pole was measured before and after the resize, and the margins rerun at vcm 0.87 and
+       0.93 V.
+     - benches/ota_fold.sp in the crossings configuration, and the stability rows at vcm 0.87
+       and 0.93 V.
+   * - H5
+     - The stage's 150 runs did not fit its 7 minutes.
+     - medium
+     - A first budget of 3,000 CPU seconds for the stage, to be replaced by its first runs.
+     - The stage's row of the sign-off time table; the stage is not built yet and stands in
+       signoff/pending.

@@ -27,33 +27,53 @@ mismatch drops out of the gain because each capacitor is its own feedback elemen
                 +--------------------+
 ```
 
+## First commands
+
+Each of the project's two commands works by itself on a fresh clone, with the tools of Use below
+installed:
+
+    make function
+
+draws the three drawn cells into build/gds and runs the whole circuit at typical on their
+extractions, printing its held values, errors and supply current. It took 38 s on 8 cores
+(98 CPU seconds) on a fresh clone.
+
+    make test
+
+runs the pytest tests and then `signoff run` on each configuration in signoff/, as CI does. In the
+clean-clone CI run with an empty HOME it took 22.5 minutes on 8 cores and 7,917 CPU seconds
+(user and system, from GNU time), which is about 66 minutes on 2 cores. Only a configuration whose
+last line is SIGNOFF PASS is signed off.
+
 ## Results
 
-Every figure below comes from the run `signoff run signoff/neesa.toml` at the commit that wrote
-this table, with the OTA, CMFB and sampler simulated as their Magic extractions (capacitance only)
-and the clock generator and bias block as schematics, at the corners of signoff/neesa.limits.toml.
-signoff labels these rows "met on the schematic" because two blocks are not drawn. The noise
-figure is an estimate from .noise in both phases plus 2kT/CS, because ngspice has no periodic
-noise analysis. The table is copied from build/signoff/neesa/spec/table.md of that run.
+Every figure below comes from `signoff run signoff/neesa.toml` in the clean-clone CI run
+(.ci/run with an empty HOME, on 8 cores) at the commit "Datasheet: from how far into the hold
+the model follows the transistors within 1 mV", with the OTA, CMFB and sampler simulated as their
+Magic extractions (capacitance only) and the clock generator and bias block as schematics, at the
+corners of signoff/neesa.limits.toml. signoff labels these rows "met on the schematic" because two
+blocks are not drawn. The noise figure is an estimate from .noise in both phases plus 2kT/CS,
+because ngspice has no periodic noise analysis. The tables are copied from
+build/signoff/neesa/spec/table.md of that run.
 
 | Row | Limit | Worst | Unit | Corner | Source | Status |
 |---|---|---|---|---|---|---|
-| Held-value error on a full-scale DC staircase at 20 MS/s, typical corner | at most 5.1 | 0.8737 | mV | typical | extraction | met |
-| Held-value error on a full-scale DC staircase at 20 MS/s | at most 5.1 | 0.9997 | mV | fast_cold | extraction | met |
-| Residual differential offset, no trim, \|mean\| + 3 sigma of 30 mismatch samples | at least -1.5, at most 1.5 | 0.61105 | mV | fast_hot, 3sigma of 30 samples | extraction | met |
-| Gain error \|G - 1\| from nine DC levels across +-0.6 V, end of hold at 20 MS/s | at most 0.6 | 0.14465 | % | fast_hot | extraction | met |
-| Largest deviation of the held value from the best-fit line over nine DC levels | at most 1.5 | 0.062764 | mV | slow_hot | extraction | met |
-| Phase margin of the differential loop, sampling configuration | at least 60 | 72.622 | deg | slow_cold | extraction | met |
-| Phase margin of the differential loop, hold configuration | at least 60 | 78.576 | deg | fast_cold | extraction | met |
-| Phase margin of the common-mode loop, sampling configuration | at least 45 | 97.667 | deg | slow_cold | extraction | met |
-| Phase margin of the common-mode loop, hold configuration | at least 45 | 85.063 | deg | slow_cold | extraction | met |
-| Held-value error after a supply ramp from 0 V with every node discharged | at most 5.1 | 0.9121 | mV | slow_hot | extraction | met |
-| Output differential noise at 85 C, estimate from .noise in both phases plus kT/C | at most 300 | 237.81 | uV rms | typical temp=85 | extraction | met |
-| Supply current at 1.8 V, 27 C and 20 MS/s | at most 1.6 | 1.0201 | mA | typical | extraction | met |
-| Largest difference between model and transistor held values at nine DC levels, no mismatch | at most 1 | 0.1228 | mV | slow_cold | model against extraction | met |
-| Model SNDR, full-scale coherent tone near 2.4 MHz, 4096 samples, slow-hot parameters | at least 50 | 63.856 | dB | slow_hot | model, parameters from the extraction | met |
-| SFDR for a 64-sample coherent tone, typical corner | at least 55 | 82.255 | dB | typical | extraction | met (stretch) |
-| Offset sigma, 3 sigma at most 0.8 mV | at most 0.266666 | 0.18567 | mV | fast_hot, sigma of 30 samples | extraction | met (stretch) |
+| Held-value error on a full-scale DC staircase at 20 MS/s, typical corner | at most 5.1 | 0.9303 | mV | typical | extraction | met |
+| Held-value error on a full-scale DC staircase at 20 MS/s | at most 5.1 | 1.0497 | mV | fast_cold | extraction | met |
+| Residual differential offset, no trim, \|mean\| + 3 sigma of 30 mismatch samples | at least -1.5, at most 1.5 | 0.70599 | mV | fast_hot, 3sigma of 30 samples | extraction | met |
+| Gain error \|G - 1\| from nine DC levels across +-0.6 V, end of hold at 20 MS/s | at most 0.6 | 0.15358 | % | fast_hot | extraction | met |
+| Largest deviation of the held value from the best-fit line over nine DC levels | at most 1.5 | 0.046342 | mV | slow_cold | extraction | met |
+| Phase margin of the differential loop, sampling configuration | at least 60 | 72.407 | deg | slow_cold | extraction | met |
+| Phase margin of the differential loop, hold configuration | at least 60 | 78.203 | deg | fast_cold | extraction | met |
+| Phase margin of the common-mode loop, sampling configuration | at least 45 | 101.38 | deg | slow_cold | extraction | met |
+| Phase margin of the common-mode loop, hold configuration | at least 45 | 87.97 | deg | slow_cold | extraction | met |
+| Held-value error after a supply ramp from 0 V with every node discharged | at most 5.1 | 0.9252 | mV | fast_hot | extraction | met |
+| Output differential noise at 85 C, estimate from .noise in both phases plus kT/C | at most 300 | 239.13 | uV rms | typical temp=85 | extraction | met |
+| Supply current at 1.8 V, 27 C and 20 MS/s | at most 1.6 | 1.0328 | mA | typical | extraction | met |
+| Largest difference between model and transistor held values at nine DC levels, no mismatch | at most 1 | 0.1141 | mV | slow_cold | model against extraction | met |
+| Model SNDR, full-scale coherent tone near 2.4 MHz, 4096 samples, slow-hot parameters | at least 50 | 63.868 | dB | slow_hot | model, parameters from the extraction | met |
+| SFDR for a 64-sample coherent tone, typical corner | at least 55 | 82.894 | dB | typical | extraction | met (stretch) |
+| Offset sigma, 3 sigma at most 0.8 mV | at most 0.266666 | 0.22975 | mV | fast_hot, sigma of 30 samples | extraction | met (stretch) |
 
 The project's own rows in the same run:
 
@@ -68,13 +88,15 @@ The project's own rows in the same run:
 | Skew of F1 against its complement, worse edge | at most 50 | 19.531 | ps | typical | schematic | met |
 | Skew of F1e against its complement, worse edge | at most 50 | 23.731 | ps | typical | schematic | met |
 | Skew of F2 against its complement, worse edge | at most 50 | 20.128 | ps | typical | schematic | met |
-| Phase margin of the differential loop, sampling configuration, vcm 30 mV either side of 0.9 V | at least 60 | 68.055 | deg | slow_cold vcm=0.93 | extraction | met |
-| Phase margin of the differential loop, hold configuration, vcm 30 mV either side of 0.9 V | at least 60 | 74.019 | deg | slow_cold vcm=0.93 | extraction | met |
-| Phase margin of the differential loop, hold configuration, with the next stage's switch held open | at least 60 | 70.987 | deg | slow_cold next_stage=0 | extraction | met |
-| Held-value error of the IP's own output at the end of the hold, vcm 30 mV either side of 0.9 V | at most 5.1 | 1.9078 | mV | slow_cold vcm=0.93 | extraction | met |
-| Offset without mismatch with the input common mode 50 mV above and below vcm | at least -0.1, at most 0.1 | -0.03154 | mV | fast_hot input_cm=-0.05 | extraction | met |
-| SFDR for a 64-sample coherent tone at the slow corners, where the input gates are weakest | at least 55 | 59.88 | dB | slow_cold | extraction | met |
-| Largest difference between model and transistor held values on the sfdr tone and 14 ns into the hold after full-scale steps | at most 1 | 0.3367 | mV | slow_cold | model against extraction | met |
+| Phase margin of the differential loop, sampling configuration, vcm 30 mV either side of 0.9 V | at least 60 | 67.885 | deg | slow_cold vcm=0.93 | extraction | met |
+| Phase margin of the differential loop, hold configuration, vcm 30 mV either side of 0.9 V | at least 60 | 73.631 | deg | slow_cold vcm=0.93 | extraction | met |
+| Phase margin of the differential loop, hold configuration, with the next stage's switch held open | at least 60 | 70.763 | deg | slow_cold next_stage=0 | extraction | met |
+| Gain error \|G - 1\| from nine DC levels across +-0.6 V, vcm 30 mV either side of 0.9 V | at most 0.6 | 0.17675 | % | slow_cold vcm=0.93 | extraction | met |
+| Largest deviation of the held value from the best-fit line over nine DC levels, vcm 30 mV either side of 0.9 V | at most 1.5 | 0.26663 | mV | slow_cold vcm=0.93 | extraction | met |
+| Held-value error of the IP's own output at the end of the hold, vcm 30 mV either side of 0.9 V | at most 5.1 | 1.8682 | mV | slow_cold vcm=0.93 | extraction | met |
+| Offset without mismatch with the input common mode 50 mV above and below vcm | at least -0.1, at most 0.1 | -0.033324 | mV | fast_cold input_cm=-0.05 | extraction | met |
+| SFDR for a 64-sample coherent tone at the slow corners, where the input gates are weakest | at least 55 | 59.909 | dB | slow_cold | extraction | met |
+| Largest difference between model and transistor held values on the sfdr tone and 14 ns into the hold after full-scale steps | at most 1 | 0.2959 | mV | slow_cold | model against extraction | met |
 
 Each drawn cell's own run (`signoff run signoff/CELL.toml`, typical, slow_cold and fast_hot) has
 zero DRC errors in Magic and KLayout and an LVS match. The CMFB and sampler runs end in SIGNOFF
@@ -84,32 +106,35 @@ run ends in SIGNOFF OPEN with that row in signoff/pending until the bias block i
 
 | Cell | Row | Limit | Worst | Area | Wiring capacitance |
 |---|---|---|---|---|---|
-| ota | open-loop gain at 1 kHz, bias block as schematic | at least 60 dB | 67.18 dB (fast_hot) | 4603 um2 | 620 fF |
+| ota | open-loop gain at 1 kHz, bias block as schematic | at least 60 dB | 65.88 dB (fast_hot) | 4603 um2 | 605 fF |
 | cmfb | common-mode error, outputs driven | within +-10 mV | -5.04 mV (slow_cold) | 828 um2 | 111 fF |
 | sampler | sampling capacitance mismatch | within +-5 fF | 0.91 fF | 5143 um2 | 780 fF |
 
-The run ends in SIGNOFF PASS. The model rows come from the model benches, which run their own
-block simulations at each corner on the same netlists (the extracted OTA, CMFB and sampler), fit
-the model's parameters and then run the model in Icarus Verilog. model_transient compares the
-model with its own transistor runs sample by sample on the sfdr tone and 14 ns into the hold
-after full-scale steps, and prints the differences at 5 and 8 ns too (at slow_cold 5.5 and
-11.1 mV, where the transistors still settle from a knee that the model places at 5 % of the step).
-The rows at vcm 0.87 and 0.93 V, without the next stage's load and with the input common mode
-50 mV from vcm hold the track-and-hold to its references' tolerances. Four planted faults are
-caught: f1e_late, ota_pair_crossed and sampler_pmos in signoff/neesa.toml, sampler_missing_via in
-signoff/sampler.toml. Missed design targets of the plan (two settling targets after three
-recorded attempts, sfdr of 60 dB and gain error of 0.06 % at their worst corners, the 150 ohm
-input-gate budget and the OTA's 100 mV headroom rule at the ends of the vcm range) stand in
-signoff/pending with their best figures. The datasheet, doc/datasheet.rst, has the figures of
-this run with minimum, typical and maximum over the corners and the plots, and
-doc/characterisation.rst has the longer runs of `make characterise`, which were not repeated
-after the gate change. The crossing runs outside CI are in doc/crossings.rst. The clocked benches
-run twelve lead-in periods from start values, and the common-mode gate of each bench voids any
-run whose output common mode is more than 20 mV from vcm at the first measured hold. The largest
-such error over the 100 offset runs of the run is 13.8 mV.
+The run ends in SIGNOFF PASS. The model rows come from the model benches, which run their own block
+simulations at each corner on the same netlists (the extracted OTA, CMFB and sampler), fit the
+model's parameters and then run the model in Icarus Verilog. model_transient compares the model with
+its own transistor runs sample by sample on the sfdr tone and 14 ns into the hold after full-scale
+steps, and prints the differences at 5 and 8 ns too (at slow_cold 2.9 and 11.9 mV, where the
+transistors still settle from a knee that the model places at 5 % of the step). The rows at vcm 0.87
+and 0.93 V, without the next stage's load and with the input common mode 50 mV from vcm hold the
+track-and-hold to its references' tolerances. Four planted faults are caught: f1e_late,
+ota_pair_crossed and sampler_pmos in signoff/neesa.toml, sampler_missing_via in
+signoff/sampler.toml. Missed design targets of the plan (two settling targets after three recorded
+attempts, sfdr of 60 dB and gain error of 0.06 % at their worst corners, the 150 ohm input-gate
+budget, the INL target of 0.12 mV at slow_cold with vcm at 0.93 V, the folding pole's factor of four
+over the crossover and the sign-off time budget) stand in signoff/pending with their best figures,
+and so does the gain-of-two stage, which is not built yet. The datasheet, doc/datasheet.rst, has the
+figures of this run with minimum, typical and maximum over the corners and the plots, and
+doc/characterisation.rst has the longer runs of `make characterise`, which were not repeated after
+the gate change and the OTA's resize. The crossing runs outside CI are in doc/crossings.rst. The
+clocked benches run twelve lead-in periods from start values, and the common-mode gate of each bench
+voids any run whose output common mode is more than 20 mV from vcm at the first measured hold. The
+largest such error over the 100 offset runs of the run is 14.7 mV.
 
-`signoff run signoff/neesa.toml` took 2,001 s for its rows and 346 s for its faults on 8 cores,
-so `make test` takes about 41 minutes there, over the 30 minutes that CI aims at.
+`signoff run signoff/neesa.toml` took 1,308 s on 8 cores, 1,143 s for its rows and 164 s for its
+faults, and `make test` 1,349 s and 7,917 CPU seconds, under the 30 minutes that CI aims at but
+over the 7,500 CPU seconds of the plan's budget, by 417 s; the shortfall stands in
+signoff/pending. The design notes (Sign-off time) have each bench's runs and seconds.
 
 ## Ports
 
@@ -128,36 +153,30 @@ so `make test` takes about 41 minutes there, over the 30 minutes that CI aims at
 | Path | Contents |
 |---|---|
 | circuits/ | one subcircuit a block (ota, cmfb, sampler, clkgen, bias) and neesa.spice, which wires them |
-| layout/ | one klayout.db script for each drawn cell (ota, cmfb, sampler) and devices.py, which they share |
+| layout/ | one klayout.db script for each drawn cell (ota, cmfb, sampler), devices.py, which they share, and balance.py, which sums an extraction's wiring capacitance between the summing nodes and each rail and clock line |
 | benches/ | the ngspice decks that signoff runs, their fixtures, the FFT and noise post scripts, and the model bench (model.py with its deck model.sp) |
 | benches/blocks/ | short block benches for plain ngspice |
 | budget/ | the error budget that sizes the OTA |
-| balance/ | the script that sums an extraction's wiring capacitance between the summing nodes and each rail and clock line |
 | signoff/ | the sign-off configurations (neesa.toml for the whole circuit, one for each drawn cell), the locked limits and the pending list |
 | model/ | the real-number model neesa.sv, its testbench tb_neesa.sv and the Icarus runner icarus.py |
-| crossings/ | the configuration of the crossing runs, which CI does not run |
+| crossings/ | the configuration of the crossing runs, with the OTA's headroom and folding-pole benches, which CI does not run |
 | characterise/ | the configuration and record script of the long runs, which CI does not run |
-| tests/ | pytest tests of the budget, the bench measurements against the known-answer decks of tests/cases, the model and its bench, the balance script, the datasheet script, and the planted faults |
-| doc/ | the datasheet (datasheet.rst, with the tables and plots that datasheet.py generates), design review, design notes, the crossing and characterisation records |
+| tests/ | pytest tests of the budget, the bench measurements against the known-answer decks of tests/cases, the model and its bench, the balance script, the datasheet and run-time scripts, and the planted faults |
+| doc/ | the datasheet (datasheet.rst, with the tables and plots that datasheet.py generates), design review, design notes, the crossing and characterisation records, and runtimes.py, which reads each bench's seconds a run from a sign-off run's folders |
 
 ## Use
 
 The project needs ngspice 45, Magic, netgen, KLayout and Icarus Verilog, Python 3 with numpy,
 scipy, pytest, matplotlib, Pillow and the klayout module (requirements.txt), and the sign-off
-command `signoff`, which must be installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed stands in signoff/pending.
+command `signoff`, which must be installed on the machine. Only a run whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
+signoff/pending.
 
 The drawn cells, written to build/gds (never committed):
 
     make layout
 
-The whole circuit at typical, printing its figures:
-
-    make function
-
-The tests, as CI runs them (pytest, then `signoff run` on each configuration in signoff/):
-
-    make test
+`make function` and `make test` are under First commands above.
 
 `make budget` prints the error budget's targets for the five corners, `make crossings` runs each
 block's shortest bench at the crossings of the specification's ranges (doc/crossings.rst), and
