@@ -327,7 +327,9 @@ benches/ota_fold.sp (the current gain from the folding node through the pmos cas
 held output, ``signoff sim crossings/crossings.toml ota_fold --corner slow_cold,fast_hot
 --at vcm=0.87,0.93``, OTA extracted, bias schematic), was 666 to 675 MHz before the change and is
 644 to 669 MHz after it: the shorter sources add no capacitance to the folding node, and their
-lower output resistance moves the pole by at most 3 %. The open-loop gain of the
+lower output resistance moves the pole by at most 3 %. The bench is one AC sweep, about 1 s a
+run (six runs at vcm 0.87, 0.9 and 0.93 V took 6 s in ``make crossings``' command). The
+open-loop gain of the
 extracted OTA (``signoff run signoff/ota.toml``, bias block as schematic) fell from 67.18 to
 65.88 dB at fast_hot, its worst corner, because the shorter folding sources have less output
 resistance; the 60 dB row keeps 5.9 dB. The folding pole's factor over the differential crossover
