@@ -35,12 +35,12 @@ MODEL_BENCHES = ("model", "model_sndr")
 MODEL_SOURCE = "model, parameters from its block runs on the"
 TIME_KEYS = ("time", "timestamp", "started", "finished", "date", "created")
 
-# clkgen figures that no row judges, printed beside the rows
 # reads into the hold after a full-scale step that the model_transient bench prints, in ns, and
 # the difference from the transistors within which the model is said to follow them
 MODEL_READS_NS = (5, 8, 14)
 MODEL_FOLLOWS_MV = 1.0
 
+# clkgen figures that no row judges, printed beside the rows
 CLOCK_EXTRAS = [
     ("f1_to_f2e_gap_ns", "F1 low to F2e high", "ns"),
     ("f2_to_f1e_gap_ns", "F2 low to F1e high", "ns"),
