@@ -1,4 +1,5 @@
 clkgen timing: phase order, gaps, hold window and complement skew with the sampler's gate loads
+* and the gain-of-two stage's: its summing-node gates on f2e and f2eb, its own phase buffers on the rest
 
 * supplies and clock
 vsupply vdd 0 {vdd}
@@ -7,7 +8,8 @@ vcm vcm 0 {vcm}
 vclock clock_source 0 pulse(0 {vdd} 5n 0.2n 0.2n 24.8n 50n)
 rclock clock_source clk 100
 
-xclkgen clk f1 f1b f1e f1eb f2 f2b f2e vdd vss clkgen
+vpd pd 0 0
+xclkgen clk pd f1 f1b f1e f1eb f2 f2b f2e f2eb vdd vss clkgen
 
 * f1 load
 xf1_input1 vcm f1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
@@ -53,10 +55,24 @@ xf2b_cmfb3 vcm f2b vcm vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49
 xf2b_cmfb4 vcm f2b vcm vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 cf2b_wire f2b vss 20f $ wire load
 
-* next stage switches on f2e
-xf2e_switch1 vcm f2e vcm vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=4 ad=8.7 as=10.875 pd=64.64 ps=80.8
-xf2e_switch2 vcm f2e vcm vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=4 ad=8.7 as=10.875 pd=64.64 ps=80.8
-cf2e_wire f2e vss 20f $ wire load
+* the next stage's summing-node gates on f2e and f2eb, transmission gates of half the width of
+* neesa's f1e gates, for half its sampling capacitance
+xf2e_switch1 vcm f2e vcm vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=6.96 as=7.83 pd=50.32 ps=56.61
+xf2e_switch2 vcm f2e vcm vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=6.96 as=7.83 pd=50.32 ps=56.61
+cf2e_wire f2e vss 20f $ wire load, to the cell edge and across the next stage
+xf2eb_switch1 vcm f2eb vcm vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=7.83 pd=50.32 ps=56.61
+xf2eb_switch2 vcm f2eb vcm vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=7.83 pd=50.32 ps=56.61
+cf2eb_wire f2eb vss 20f $ wire load
+
+* the next stage's own phase buffers on f1, f1b, f2 and f2b, one inverter each
+xbuf_f1_n buf_f1 f1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuf_f1_p buf_f1 f1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbuf_f1b_n buf_f1b f1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuf_f1b_p buf_f1b f1b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbuf_f2_n buf_f2 f2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuf_f2_p buf_f2 f2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbuf_f2b_n buf_f2b f2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuf_f2b_p buf_f2b f2b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * two lead-in periods, then clk falls at 130 ns and rises at 155 ns
 .tran 10p 185n
@@ -69,11 +85,13 @@ cf2e_wire f2e vss 20f $ wire load
 .meas tran t_f2e_rise when v(f2e)={vdd/2} rise=1 td=125n
 .meas tran t_f2_rise when v(f2)={vdd/2} rise=1 td=125n
 .meas tran t_f2b_fall when v(f2b)={vdd/2} fall=1 td=125n
+.meas tran t_f2eb_fall when v(f2eb)={vdd/2} fall=1 td=125n
 
 * clk rising edge
 .meas tran t_f2e_fall when v(f2e)={vdd/2} fall=1 td=150n
 .meas tran t_f2_fall when v(f2)={vdd/2} fall=1 td=150n
 .meas tran t_f2b_rise when v(f2b)={vdd/2} rise=1 td=150n
+.meas tran t_f2eb_rise when v(f2eb)={vdd/2} rise=1 td=150n
 .meas tran t_f1e_rise when v(f1e)={vdd/2} rise=1 td=150n
 .meas tran t_f1eb_fall when v(f1eb)={vdd/2} fall=1 td=150n
 .meas tran t_f1_rise when v(f1)={vdd/2} rise=1 td=150n
@@ -93,6 +111,7 @@ cf2e_wire f2e vss 20f $ wire load
 .meas tran skew_f1_ps param='max(abs(t_f1_fall-t_f1b_rise),abs(t_f1_rise-t_f1b_fall))*1e12'
 .meas tran skew_f1e_ps param='max(abs(t_f1e_fall-t_f1eb_rise),abs(t_f1e_rise-t_f1eb_fall))*1e12'
 .meas tran skew_f2_ps param='max(abs(t_f2_rise-t_f2b_fall),abs(t_f2_fall-t_f2b_rise))*1e12'
+.meas tran skew_f2e_ps param='max(abs(t_f2e_rise-t_f2eb_fall),abs(t_f2e_fall-t_f2eb_rise))*1e12'
 
 * 10-90 % edge times
 .meas tran edge_f1_fall trig v(f1) val={0.9*vdd} fall=1 td=125n targ v(f1) val={0.1*vdd} fall=1 td=125n

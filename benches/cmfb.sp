@@ -26,7 +26,7 @@ rf1b f1b_source f1b 100
 rf2 f2_source f2 100
 rf2b f2b_source f2b 100
 
-xdut outp outn cmc vcm vbcm f1 f1b f2 f2b vdd 0 cmfb
+xdut outp outn cmc vcm vbcm f1 f1b f2 f2b 0 vdd 0 cmfb
 
 * cmc starts at vbcm, 50 mV from its settled value
 .ic v(cmc)=0.82

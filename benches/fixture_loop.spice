@@ -10,13 +10,16 @@ iiref vdd iref 10u
 vclk clks 0 pulse({vdd} 0 25n 0.2n 0.2n 24.8n 50n)
 rclk clks clk 100
 
+* power-down held low, the channel running
+vpd pd 0 0
+
 * input legs at vcm, 100 ohm each
 vsigp sigp vcm dc 0 ac 0
 vsign sign vcm dc 0 ac 0
 rsigp sigp inp 100
 rsign sign inn 100
 
-xring inp inn outp outn xp xn cmc vbn vbnc vbp vbpc clk f2e iref vcm vdd 0 neesa_ring
+xring inp inn outp outn xp xn cmc vbn vbnc vbp vbpc clk pd f1 f1b f2 f2b f2e f2eb iref vcm vdd 0 neesa_ring
 xota xp xn otap otan cmc vbn vbnc vbp vbpc vdd 0 ota
 
 * loop probes: ammeter toward the ota, series voltage and shunt current injection

@@ -4,7 +4,7 @@ ota open-loop gain with the output common mode held by a testbench loop
 vsupply vdd 0 {vdd}
 vvcm vcm 0 {vcm}
 iref vdd iref 10u
-xbias iref vbn vbnc vbp vbpc vbcm vdd 0 bias
+xbias iref 0 vbn vbnc vbp vbpc vbcm vdd 0 bias
 
 xdut inp inn outp outn cmc vbn vbnc vbp vbpc vdd 0 ota
 

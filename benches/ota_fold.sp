@@ -5,7 +5,7 @@ ota folding-node pole: current gain from the folding node to the output, outputs
 * supplies and bias
 vsupply vdd 0 {vdd}
 iref vdd iref 10u
-xbias iref vbn vbnc vbp vbpc vbcm vdd 0 bias
+xbias iref 0 vbn vbnc vbp vbpc vbcm vdd 0 bias
 
 * inputs at vcm, outputs held at vcm by 0 V sources that read the output current, cmc at nominal
 vinp inp 0 {vcm}

@@ -3,7 +3,7 @@ ota headroom: vds - vdsat of every device with the outputs held 0.3 V either sid
 * supplies and bias
 vsupply vdd 0 {vdd}
 iref vdd iref 10u
-xbias iref vbn vbnc vbp vbpc vbcm vdd 0 bias
+xbias iref 0 vbn vbnc vbp vbpc vbcm vdd 0 bias
 
 * inputs at vcm, outputs held apart, cmc at its nominal
 vinp inp 0 {vcm}
