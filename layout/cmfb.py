@@ -40,7 +40,7 @@ columns = [
 order = (("outp", "outn"), ("rbotp", "rbotn"), ("rtopp", "rtopn"), ("cmc",), ("vcm",), ("vbcm",))
 tracks = {net: TRACK_ROW + 0.6 * i for i, nets in enumerate(order) for net in nets}
 gate_row = P_ROW + PFET_WIDTH + 0.86
-buses = {"f1": 1.2, "f2": 1.8, "f2b": gate_row, "f1b": gate_row + 0.6}
+buses = {"f1": 1.2, "f2": 1.8, "pd": 2.27, "f2b": gate_row, "f1b": gate_row + 0.6}
 
 # x positions that each track and bus must reach
 reach = {net: [] for net in list(tracks) + list(buses)}
@@ -70,6 +70,22 @@ for x, left_net, right_net, ngate, pgate in columns:
         via1(centre, y)
         reach[net].append(centre)
 
+# standby switches in the gap between the two halves: x, left net, right net
+for x, left_net, right_net in ((16.7, "outp", "vcm"), (18.55, "cmc", "vbcm"), (20.4, "vcm", "outn")):
+    nfet = dev.mosfet(cell, "nfet_01v8", x, N_ROW, 0.42, gate="south")
+    for net, strip in ((left_net, nfet["source"][0]), (right_net, nfet["drain"][0])):
+        centre = strip.center().x
+        y = tracks[net] + 0.16
+        dev.box(cell, "met1", centre - 0.13, strip.bottom, centre + 0.13, y + 0.16)
+        via1(centre, y)
+        reach[net].append(centre)
+    pad = nfet["gate"]
+    centre = pad.center().x
+    y = buses["pd"] + 0.16
+    dev.box(cell, "met1", centre - 0.13, min(pad.bottom, y - 0.16), centre + 0.13, max(pad.top, y + 0.16))
+    via1(centre, y)
+    reach["pd"].append(centre)
+
 # bottom plates, met3 tabs straight down onto the tracks
 for cap, net, x in (("sense_p", "outp", 1.3), ("refresh_p", "rbotp", 12.8),
                     ("refresh_n", "rbotn", WIDTH - 12.8), ("sense_n", "outn", WIDTH - 1.3)):
@@ -98,7 +114,7 @@ vdd = dev.tap(cell, "n", 0.5, TAP_ROW, WIDTH - 1.0)
 dev.box(cell, "nwell", 0.32, P_ROW - 0.18, WIDTH - 0.32, TAP_ROW + 0.52)
 
 # ports
-for net in ("outp", "outn", "cmc", "vcm", "vbcm", "f1", "f1b", "f2", "f2b"):
+for net in ("outp", "outn", "cmc", "vcm", "vbcm", "f1", "f1b", "f2", "f2b", "pd"):
     dev.label(cell, net, shapes[net], "met2")
 dev.label(cell, "vdd", vdd, "met1")
 dev.label(cell, "vss", vss, "met1")
