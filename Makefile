@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 
-.PHONY: all test pytest signoff layout function budget blocks crossings pending model datasheet characterise clean
+.PHONY: all test pytest signoff layout lef function budget blocks crossings pending model datasheet characterise clean
 
 all: test
 
@@ -18,7 +18,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout lef
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		start=$$(date +%s); \
@@ -34,6 +34,17 @@ layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.py layout/devices.py
 	mkdir -p build/gds
 	$(PYTHON) layout/$*.py $@
+
+# the macro places the leaves' own GDS
+build/gds/neesa.gds: $(filter-out build/gds/neesa.gds,$(LAYOUT_CELLS:%=build/gds/%.gds))
+
+# the macro's abstract, through Magic
+lef: build/lef/neesa.lef
+
+build/lef/neesa.lef: build/gds/neesa.gds layout/lef.tcl
+	mkdir -p build/lef
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lef.tcl > build/lef/magic.log 2>&1
+	test -s $@
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSINGS := slow_cold,slow_cold_high_supply,fast_hot_low_supply,slow_low_passives,fast_high_passives
