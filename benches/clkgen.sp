@@ -64,15 +64,17 @@ xf2eb_switch1 vcm f2eb vcm vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=6.96 
 xf2eb_switch2 vcm f2eb vcm vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=7.83 pd=50.32 ps=56.61
 cf2eb_wire f2eb vss 20f $ wire load
 
-* the next stage's own phase buffers on f1, f1b, f2 and f2b, one inverter each
+* the next stage's own phase buffers on f1, f1b, f2 and f2b, one inverter each, on a supply of
+* their own so that idd_ma stays the clock generator's
+vstage vdd_stage 0 {vdd}
 xbuf_f1_n buf_f1 f1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuf_f1_p buf_f1 f1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbuf_f1_p buf_f1 f1 vdd_stage vdd_stage sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbuf_f1b_n buf_f1b f1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuf_f1b_p buf_f1b f1b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbuf_f1b_p buf_f1b f1b vdd_stage vdd_stage sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbuf_f2_n buf_f2 f2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuf_f2_p buf_f2 f2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbuf_f2_p buf_f2 f2 vdd_stage vdd_stage sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbuf_f2b_n buf_f2b f2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuf_f2b_p buf_f2b f2b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbuf_f2b_p buf_f2b f2b vdd_stage vdd_stage sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * two lead-in periods, then clk falls at 130 ns and rises at 155 ns
 .tran 10p 185n
@@ -128,6 +130,8 @@ xbuf_f2b_p buf_f2b f2b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.5
 .meas tran edge_f2b_rise trig v(f2b) val={0.1*vdd} rise=1 td=150n targ v(f2b) val={0.9*vdd} rise=1 td=150n
 .meas tran edge_f2e_rise trig v(f2e) val={0.1*vdd} rise=1 td=125n targ v(f2e) val={0.9*vdd} rise=1 td=125n
 .meas tran edge_f2e_fall trig v(f2e) val={0.9*vdd} fall=1 td=150n targ v(f2e) val={0.1*vdd} fall=1 td=150n
+.meas tran edge_f2eb_fall trig v(f2eb) val={0.9*vdd} fall=1 td=125n targ v(f2eb) val={0.1*vdd} fall=1 td=125n
+.meas tran edge_f2eb_rise trig v(f2eb) val={0.1*vdd} rise=1 td=150n targ v(f2eb) val={0.9*vdd} rise=1 td=150n
 .meas tran f1_rise_ps param='edge_f1_rise*1e12'
 .meas tran f1_fall_ps param='edge_f1_fall*1e12'
 .meas tran f1b_rise_ps param='edge_f1b_rise*1e12'
@@ -142,6 +146,8 @@ xbuf_f2b_p buf_f2b f2b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.5
 .meas tran f2b_fall_ps param='edge_f2b_fall*1e12'
 .meas tran f2e_rise_ps param='edge_f2e_rise*1e12'
 .meas tran f2e_fall_ps param='edge_f2e_fall*1e12'
+.meas tran f2eb_rise_ps param='edge_f2eb_rise*1e12'
+.meas tran f2eb_fall_ps param='edge_f2eb_fall*1e12'
 
 * supply current over two whole periods, load gates included
 .meas tran supply_avg avg i(vsupply) from=80n to=180n

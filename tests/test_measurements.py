@@ -218,38 +218,38 @@ def test_offset_common_mode_voids(tmp_path):
 
 # clkgen
 
-PHASES = ("f1", "f1b", "f1e", "f1eb", "f2", "f2b", "f2e")
+PHASES = ("f1", "f1b", "f1e", "f1eb", "f2", "f2b", "f2e", "f2eb")
 
 # crossings of vdd/2 in ns, after clk falls at 130 ns and after it rises at 155 ns; f1b lags f1 on
 # its first edge and leads on its second in the first case, and the other way round in the second
 CLOCK_CASES = [
     {
         "f1": (131.0, 156.9), "f1b": (131.02, 156.865), "f1e": (130.5, 156.6), "f1eb": (130.52, 156.55),
-        "f2": (131.8, 155.7), "f2b": (131.79, 155.74), "f2e": (131.6, 155.3),
+        "f2": (131.8, 155.7), "f2b": (131.79, 155.74), "f2e": (131.6, 155.3), "f2eb": (131.63, 155.26),
     },
     {
         "f1": (131.1, 156.8), "f1b": (131.06, 156.825), "f1e": (130.2, 156.6), "f1eb": (130.17, 156.61),
-        "f2": (131.45, 156.2), "f2b": (131.47, 156.185), "f2e": (131.5, 155.9),
+        "f2": (131.45, 156.2), "f2b": (131.47, 156.185), "f2e": (131.5, 155.9), "f2eb": (131.48, 155.915),
     },
 ]
 CLOCK_ANSWERS = [
     {
         "f1e_lead_ns": 0.5, "f1_to_f2_gap_ns": 0.8, "f1_to_f2e_gap_ns": 0.6, "f2e_lead_ns": 0.4,
         "f2_to_f1_gap_ns": 1.2, "f2_to_f1e_gap_ns": 0.9, "hold_ns": 23.9, "gap_max_ns": 1.2,
-        "skew_f1_ps": 35, "skew_f1e_ps": 50, "skew_f2_ps": 40,
+        "skew_f1_ps": 35, "skew_f1e_ps": 50, "skew_f2_ps": 40, "skew_f2e_ps": 40,
     },
     {
         "f1e_lead_ns": 0.9, "f1_to_f2_gap_ns": 0.35, "f1_to_f2e_gap_ns": 0.4, "f2e_lead_ns": 0.3,
         "f2_to_f1_gap_ns": 0.6, "f2_to_f1e_gap_ns": 0.4, "hold_ns": 24.75, "gap_max_ns": 0.9,
-        "skew_f1_ps": 40, "skew_f1e_ps": 30, "skew_f2_ps": 20,
+        "skew_f1_ps": 40, "skew_f1e_ps": 30, "skew_f2_ps": 20, "skew_f2e_ps": 20,
     },
 ]
-# first edge of f1, f1e and f2b falls, of the others rises
-FALLS_FIRST = ("f1", "f1e", "f2b")
+# first edge of f1, f1e, f2b and f2eb falls, of the others rises
+FALLS_FIRST = ("f1", "f1e", "f2b", "f2eb")
 
 
 def ramps(case):
-    # each phase and edge has its own ramp, 100 ps to 270 ps, first and second edges swapped in
+    # each phase and edge has its own ramp, 100 ps to 290 ps, first and second edges swapped in
     # the second case
     first = {phase: 100 + 20 * k for k, phase in enumerate(PHASES)}
     second = {phase: 150 + 20 * k for k, phase in enumerate(PHASES)}
@@ -421,3 +421,50 @@ def test_stability_missing_probe(tmp_path):
     stdout, stderr = stability(tmp_path, LOOPS[0], replace={"vampn": "ramp otan jn 0.001"})
     assert not any("pm_deg" in found for found in loops_printed(stdout).values())
     assert errors(stderr)
+
+
+# powerdown
+
+WAKE_LEVELS = (0.6, -0.6, 0.3, -0.3)
+
+
+def held_line(name, values):
+    # sample n is held from 526 + 50(n - 1) ns to 575 + 50(n - 1) ns
+    points, previous = ["0 0"], 0
+    for n, value in enumerate(values):
+        start = 525.5 + 50 * n
+        points += [f"{start}n {previous}", f"{start + 0.1}n {value}"]
+        previous = value
+    return f"{name} {name[1:]} 0 pwl({' '.join(points)})"
+
+
+def powerdown(folder, end_errors, load_errors=None):
+    # errors in mV of the 22 samples after pd falls
+    load_errors = load_errors or end_errors
+    levels = [WAKE_LEVELS[n % 4] for n in range(22)]
+    held = [level + error / 1000 for level, error in zip(levels, end_errors)]
+    far = [(end - load) / 1000 for end, load in zip(end_errors, load_errors)]
+    replace = {"vheld": held_line("vheld", held), "vfar": held_line("vfar", far)}
+    return simulate(folder, "powerdown.spice", {}, bench_lines("powerdown.sp"), replace)
+
+
+def test_powerdown_standby_and_wakeup(tmp_path):
+    stdout, stderr = powerdown(tmp_path, [20] * 6 + [-6, 3] + [1] * 14)
+    found = figures(stdout, ["standby_na", "vcm_standby_na", "wakeup_periods", "last_error_mv"])
+    assert found["standby_na"] == pytest.approx(37, rel=1e-4)
+    assert found["vcm_standby_na"] == pytest.approx(0.2, rel=1e-4)
+    assert found["wakeup_periods"] == 7
+    assert found["last_error_mv"] == pytest.approx(1, abs=1e-3)
+
+
+def test_powerdown_counts_the_load_reading(tmp_path):
+    load = [1] * 22
+    load[11] = 5.5
+    stdout, stderr = powerdown(tmp_path, [1] * 22, load)
+    assert figures(stdout, ["wakeup_periods"])["wakeup_periods"] == 12
+
+
+def test_powerdown_undecided(tmp_path):
+    stdout, stderr = powerdown(tmp_path, [1] * 21 + [8])
+    assert "wakeup_periods" not in printed(stdout)
+    assert any("decided" in line for line in errors(stderr))
