@@ -26,8 +26,8 @@ VCM_X = 0.9
 
 # rows, bottom to top
 CLKGEN_X, CLKGEN_Y = CHANNEL + 1.65, 1.5
-G1 = [CLKGEN_Y + CLKGEN_HEIGHT + 0.5 + 0.5 * i for i in range(8)]
-SAMPLER_X, SAMPLER_Y = CHANNEL, 24.8
+G1 = [CLKGEN_Y + CLKGEN_HEIGHT + 0.5 + 0.5 * i for i in range(9)]
+SAMPLER_X, SAMPLER_Y = CHANNEL, 25.3
 OTA_X = CHANNEL + (SAMPLER_WIDTH - OTA_WIDTH) / 2
 OTA_Y = SAMPLER_Y + SAMPLER_TOP + 0.6
 CMFB_X = CHANNEL + (SAMPLER_WIDTH - CMFB_WIDTH) / 2
@@ -148,6 +148,13 @@ for net, y in zip(G1_ORDER, G1):
         reach.append(x)
     hline("met2", min(reach), max(reach), y)
 
+# a vss run between the clock runs and the sampler, whose summing nodes' switches sit just above;
+# without it the nearest run coupled 0.05 fF to xp alone, 0.09 mV of offset
+shield_y = G1[-1]
+hline("met2", VCM_X + 0.6, WIDTH - 1.0, shield_y)
+vline("met1", VCM_X + 0.6, shield_y, SAMPLER_Y + 0.67)
+via1(VCM_X + 0.6, shield_y)
+
 # inputs straight up from the pins into the sampler's columns, over the clkgen
 for net, x in (("inp", 30.85), ("inn", 24.85)):
     column_x, column_y = at(sampler, x, 5.0)
@@ -177,6 +184,14 @@ for net, unit, land, extra in (("xp", xp_unit, xp_land, excess), ("xn", xn_unit,
     dev.via_stack(cell, land[0], land[1], "met2", "met4")
     via1(land[0], land[1])
     dev.label(cell, net, run, "met4")
+
+# the ota's own inp bar sees 1.1 fF more of vss than its inn bar, so a vss run under xn's jog makes
+# it up, hung from a dummy unit's top plate in the sampler's top row
+XN_SHIELD = 10.0
+shield_y = jog_y - 0.7
+hline("met4", xn_land[0], xn_land[0] + XN_SHIELD, shield_y)
+dummy_x, dummy_y = at(sampler, 32.465, 91.3)
+box("met4", dummy_x - 0.15, dummy_y, dummy_x + 0.15, shield_y)
 
 # outputs: from the ota's met3 columns and the sampler's output columns to the channel tracks on met4
 for net, ota_x, sampler_x in (("outp", 17.0, 43.55), ("outn", 33.0, 12.15)):
