@@ -17,15 +17,17 @@ xclock_buffer_p clock_buffer clock_bar vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0
 
 * nor latch
 * The feedback inputs are the f1 and f2 pins themselves, after the last delay, so that
-* neither phase can rise before the other has fallen.
+* neither phase can rise before the other has fallen. The drawn cell adds about 14 fF of
+* wiring to each phase node and its stack, which put F2 low to F1 high at 1.70 ns at
+* slow_cold against 1.5 ns, so the pfet pairs are three times the single pfet, not twice.
 xphase1_clock_n phase1 clock_bar vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ pulls down alone
 xphase1_feedback_n phase1 f2 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ pulls down alone
-xphase1_clock_p phase1_stack clock_bar vdd vdd sky130_fd_pr__pfet_01v8 w=3.38 l=0.18 ad=0.9802 as=0.9802 pd=7.34 ps=7.34 $ two in series, so twice the single pfet
-xphase1_feedback_p phase1 f2 phase1_stack vdd sky130_fd_pr__pfet_01v8 w=3.38 l=0.18 ad=0.9802 as=0.9802 pd=7.34 ps=7.34 $ latest input, nearest the output
+xphase1_clock_p phase1_stack clock_bar vdd vdd sky130_fd_pr__pfet_01v8 w=5.07 l=0.18 ad=1.4703 as=1.4703 pd=10.72 ps=10.72 $ two in series, three times the single pfet for the wiring
+xphase1_feedback_p phase1 f2 phase1_stack vdd sky130_fd_pr__pfet_01v8 w=5.07 l=0.18 ad=1.4703 as=1.4703 pd=10.72 ps=10.72 $ latest input, nearest the output, as wide as its partner
 xphase2_clock_n phase2 clock_buffer vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ pulls down alone
 xphase2_feedback_n phase2 f1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ pulls down alone
-xphase2_clock_p phase2_stack clock_buffer vdd vdd sky130_fd_pr__pfet_01v8 w=3.38 l=0.18 ad=0.9802 as=0.9802 pd=7.34 ps=7.34 $ two in series, so twice the single pfet
-xphase2_feedback_p phase2 f1 phase2_stack vdd sky130_fd_pr__pfet_01v8 w=3.38 l=0.18 ad=0.9802 as=0.9802 pd=7.34 ps=7.34 $ latest input, nearest the output
+xphase2_clock_p phase2_stack clock_buffer vdd vdd sky130_fd_pr__pfet_01v8 w=5.07 l=0.18 ad=1.4703 as=1.4703 pd=10.72 ps=10.72 $ two in series, three times the single pfet for the wiring
+xphase2_feedback_p phase2 f1 phase2_stack vdd sky130_fd_pr__pfet_01v8 w=5.07 l=0.18 ad=1.4703 as=1.4703 pd=10.72 ps=10.72 $ latest input, nearest the output, as wide as its partner
 
 * f1e and f1eb, ahead of the f1 delay
 xearly1_bar_n early1_bar phase1 vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ fanout of two into the driver
@@ -38,8 +40,8 @@ xf1eb_n f1eb early1_pass vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2
 xf1eb_p f1eb early1_pass vdd vdd sky130_fd_pr__pfet_01v8 w=20.8 l=0.18 ad=6.032 as=6.032 pd=42.18 ps=42.18 $ 2.6 times n at l 0.18, for even edges
 
 * f1 delay
-xdelay1_n delay1 phase1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the f1e lead over f1
-xdelay1_p delay1 phase1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2.6 times n at l 0.18, for even edges
+xdelay1_n delay1 phase1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the f1e lead over f1, 0.5 to offset the drawn wiring on delay1 and late1
+xdelay1_p delay1 phase1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2.6 times n at l 0.18, for even edges
 xlate1_n late1 delay1 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ sharpens the slow delay1 edge
 xlate1_p late1 delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.38 l=0.18 ad=0.9802 as=0.9802 pd=7.34 ps=7.34 $ 2.6 times n at l 0.18, for even edges
 
