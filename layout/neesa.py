@@ -10,7 +10,7 @@ SAMPLER_WIDTH, SAMPLER_TOP = 55.7, 92.7
 OTA_WIDTH, OTA_TOP = 50.0, 92.56
 CMFB_WIDTH, CMFB_TOP = 38.76, 21.55
 BIAS_WIDTH, BIAS_HEIGHT = 54.53, 20.29
-CLKGEN_WIDTH, CLKGEN_HEIGHT = 48.67, 19.36
+CLKGEN_WIDTH, CLKGEN_HEIGHT = 48.57, 19.36
 
 # channels beside the leaves, six met3 tracks each, outermost first; the innermost keeps 1.2 um from
 # the sampler's capacitor frame (capm.2b)
@@ -125,10 +125,13 @@ def channel(net, y):
 
 
 # clock distribution under the sampler: met3 up from the clkgen, met2 across, met3 up into the sampler
-CLKGEN_STUBS = {"f1": 6.07, "f1b": 6.87, "f1e": 16.555, "f1eb": 17.355,
-                "f2": 34.14, "f2b": 34.94, "f2e": 42.325, "f2eb": 43.125}
-SAMPLER_TAPS = {"f2": (25.65, 2.06), "f2b": (26.55, 25.16), "f1": (27.45, 1.46),
-                "f1b": (28.35, 24.56), "f1e": (29.25, 2.66), "f1eb": (30.15, 25.76)}
+CLKGEN_STUBS = {"f1": 6.07, "f1b": 6.87, "f1e": 16.455, "f1eb": 17.255,
+                "f2": 34.04, "f2b": 34.84, "f2e": 42.225, "f2eb": 43.025}
+# taps between the sampler's input columns, the sampling pair in the middle and the phases that stand
+# still at the sampling instant beside the inputs: f1eb next to inp had coupled 2.8 fF more to it
+# than to inn, a kick at the very instant that the summing nodes are frozen
+SAMPLER_TAPS = {"f2": (26.135, 2.06), "f1": (26.795, 1.46), "f1e": (27.455, 2.66),
+                "f1eb": (28.115, 25.76), "f1b": (28.775, 24.56), "f2b": (29.435, 25.16)}
 G1_ORDER = ["f2eb", "f2e", "f2b", "f2", "f1eb", "f1e", "f1b", "f1"]
 
 for net, y in zip(G1_ORDER, G1):
@@ -287,11 +290,10 @@ via2(TRACK_X["pd"], pd_y)
 channel("pd", pd_y)
 
 # clk and pd at the clkgen's lower edge; pd joins its channel track on met1 under the pins
-clk_x = CLKGEN_X + 23.6
-box("met2", CLKGEN_X + 22.98, 0.0, CLKGEN_X + 24.22, CLKGEN_Y + 0.3)
-dev.label(cell, "clk", box("met2", CLKGEN_X + 22.98, 0.0, CLKGEN_X + 24.22, 0.6), "met2")
-pd_stub = CLKGEN_X + 25.38
-box("met2", CLKGEN_X + 24.735, 0.45, CLKGEN_X + 26.02, CLKGEN_Y + 0.3)
+box("met2", CLKGEN_X + 22.97, 0.0, CLKGEN_X + 23.29, CLKGEN_Y + 0.3)
+dev.label(cell, "clk", box("met2", CLKGEN_X + 22.97, 0.0, CLKGEN_X + 23.29, 0.6), "met2")
+pd_stub = CLKGEN_X + 25.67
+box("met2", CLKGEN_X + 25.51, 0.45, CLKGEN_X + 25.83, CLKGEN_Y + 0.3)
 via1(pd_stub, 0.6)
 hline("met1", TRACK_X["pd"], pd_stub, 0.6)
 tap(TRACK_X["pd"], 0.6)
