@@ -5,7 +5,11 @@ from collections import defaultdict
 
 PAIRS = [("xp", "xn"), ("plate_p", "plate_n")]
 RAILS = ["vss", "vdd"]
-CLOCKS = ["f1", "f1b", "f1e", "f1eb", "f2", "f2b"]
+CLOCKS = ["f1", "f1b", "f1e", "f1eb", "f2", "f2b", "f2e", "f2eb"]
+
+# the flat extraction of the whole channel names a leaf's inner nets by their schematic path
+MACRO_NAMES = {"plate_p": "xring_xsampler_plate_p", "plate_n": "xring_xsampler_plate_n",
+               "f1e": "xring_f1e", "f1eb": "xring_f1eb"}
 LIMITS = {"rail": 1.0, "clock": 0.1}
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -70,16 +74,18 @@ def between(table, net, other):
     return table.get(frozenset((net, other)), 0.0)
 
 
-def rows(table):
+def rows(table, names=None):
     """one row for each pair and neighbour: both figures, their difference and its limit"""
+    names = names or {}
     nets = {net for key in table for net in key}
     result = []
     for first, second in PAIRS:
         for net in (first, second):
-            if net not in nets:
-                raise NetlistError(f"net {net} has no capacitance in the netlist")
+            if names.get(net, net) not in nets:
+                raise NetlistError(f"net {names.get(net, net)} has no capacitance in the netlist")
         for other in RAILS + CLOCKS:
-            a, b = between(table, first, other), between(table, second, other)
+            a = between(table, names.get(first, first), names.get(other, other))
+            b = between(table, names.get(second, second), names.get(other, other))
             limit = LIMITS["rail"] if other in RAILS else LIMITS["clock"]
             result.append((first, second, other, a, b, a - b, limit))
     return result
@@ -111,11 +117,13 @@ def main(argv=None):
     parser.add_argument("netlist", help="extracted netlist, such as build/extracted/sampler.spice")
     parser.add_argument("--check", action="store_true",
                         help="exit 1 when xp and xn differ by more than 1 fF to a rail or 0.1 fF to a clock")
+    parser.add_argument("--macro", action="store_true",
+                        help="the flat extraction of the whole channel, build/extracted/neesa.spice")
     options = parser.parse_args(argv)
 
     try:
         with open(options.netlist) as handle:
-            result = rows(couplings(handle))
+            result = rows(couplings(handle), MACRO_NAMES if options.macro else None)
     except (OSError, NetlistError) as error:
         print(f"balance: {error}", file=sys.stderr)
         return 2
