@@ -697,6 +697,31 @@ def layout_lines(drawn):
                                       "Same file as the run"], cells, [10, 10, 10, 10, 22, 22])
 
 
+def macro_lines(run, config, label):
+    """the whole channel's own rows, each corner's figure on its flat extraction"""
+    values = read_values(Path(run, "spec", "values.csv"), config.corner_names)
+    report = read_report(Path(run, "report.json"))
+    corners = config.corner_names
+    rows = []
+    for spec in config.specs:
+        entries = {entry.corner: entry for entry in values.get(spec["name"], [])}
+        if spec["figure"].endswith(".area_um2"):
+            area = report.get("figures", {}).get(spec["figure"])
+            if area is None:
+                fail(run, f"report.json holds no {spec['figure']}")
+            figures = [number(area)] + [""] * (len(corners) - 1)
+        else:
+            missing = [corner for corner in corners if corner not in entries]
+            if missing:
+                fail(run, f"the row {spec['name']} has no value at {', '.join(missing)}")
+            figures = [number(entries[corner].value) for corner in corners]
+        rows.append([escape(spec["about"]) + f" (``{spec['name']}``)", *figures, spec.get("unit", ""),
+                     limit_text(spec)])
+    lines = [f"From {label}, on the flat extraction of the whole channel.", ""]
+    return lines + list_table("The whole channel", ["Row", *corners, "Unit", "Limit"], rows,
+                              [40] + [10] * len(corners) + [8, 12])
+
+
 def records_lines(out):
     record = DOC / "characterisation.rst"
     if record.is_file():
@@ -951,17 +976,31 @@ def write(datasheet, out):
         plot_layout(cell, images / f"layout_{cell.name}.png", run)
 
 
+def write_macro(run, config_path, out):
+    config = read_config(config_path)
+    report = read_report(Path(run, "report.json"))
+    label = run_label(run, report, Path(run, "spec", "values.csv"))
+    write_rst(out / "datasheet_macro.rst", run, macro_lines(run, config, label))
+    for cell in read_layouts(config, report):
+        plot_layout(cell, out / "img" / f"layout_{cell.name}.png", run)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Write the datasheet's tables and plots from a sign-off run.")
     parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "neesa"),
                         help="sign-off run folder")
     parser.add_argument("--config", default=str(ROOT / "signoff" / "neesa.toml"))
+    parser.add_argument("--macro-run", default=str(ROOT / "build" / "signoff" / "macro"),
+                        help="sign-off run folder of the whole channel")
+    parser.add_argument("--macro-config", default=str(ROOT / "signoff" / "macro.toml"))
     parser.add_argument("--out", default=str(DOC), help="folder for the tables, img/ for the plots")
     arguments = parser.parse_args(argv)
     try:
         datasheet = gather(Path(arguments.run).resolve(), Path(arguments.config).resolve())
         write(datasheet, Path(arguments.out).resolve())
+        write_macro(Path(arguments.macro_run).resolve(), Path(arguments.macro_config).resolve(),
+                    Path(arguments.out).resolve())
     except InputError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -7,14 +7,15 @@ SKY130. It is a fully differential, offset-compensated flip-around circuit that 
 It runs from 1.7 to 1.9 V over 0 to 85 C. Five blocks make up the cell: a folded-cascode OTA with
 an nfet_01v8_lvt input pair, its switched-capacitor common-mode feedback (CMFB), the sampling
 network of 1 pF of MIM capacitance per side with its transmission gates, a static-CMOS clock
-generator and a cascode bias block fed by an external current.
+generator and a cascode bias block fed by an external current. The five are placed in one macro
+with a LEF and a symbol, and pd puts the channel in standby.
 
 Operation
 ---------
 
 The clock generator makes three phases from clk, each with a complement for the p-channel halves
-of the gates: F1 (tracking), its early-off copy F1e, and F2 (hold). F2e, an early-off copy of F2,
-is exported for the next stage.
+of the gates: F1 (tracking), its early-off copy F1e, and F2 (hold). F1, F2 and F2e, an early-off
+copy of F2, are exported with their complements for the next stage.
 
 .. list-table:: Switches of the sampling network
    :header-rows: 1
@@ -66,64 +67,116 @@ Block diagram
 
 ::
 
-                   +-------------------------- sampler ---------------------------+
-    inp --100R---->| F1 gates --> plate_p, plate_n --||-- xn, xp <-- F1e gates     |
-    inn --100R---->|              plate_p, plate_n --> F2 flip gates --> outp, outn |
-                   +-----------------+-----------------------------+--------------+
-                             xp, xn  |                             | outp, outn
-                                     v                             |
-                   +-----------------+--+   cmc   +-----------+    +--> outp, outn
-                   |        ota         |<--------|   cmfb    |<---+    to the next stage
-                   +--------------------+         +-----------+
-                     ^ vbn vbnc vbp vbpc                ^ vbcm, vcm
-                   +--------------------+               |
-    iref --------->|        bias        |---------------+
-                   +--------------------+
-    clk ---------->|       clkgen       |--> f1 f1e f2 and complements, f2e to the next stage
-                   +--------------------+
+                    +--------------------------- neesa (macro) ---------------------------+
+                    |  +------------------------ sampler ------------------------+        |
+    inp --100R----->|  | F1 gates --> plate_p, plate_n --||-- xn, xp <-- F1e gates |        |
+    inn --100R----->|  |              plate_p, plate_n --> F2 flip gates ---------+--+-----+--> outp, outn
+                    |  +------------------+-----------------------------------+---+  |     |
+                    |             xp, xn  v                                   ^      |     |
+                    |  +------------------+--+   cmc    +--------+            |      |     |
+                    |  |         ota         |<---------|  cmfb  |<-----------+------+     |
+                    |  +---------------------+          +--------+                   |     |
+                    |     ^ vbn vbnc vbp vbpc                ^ vbcm, vcm             |     |
+    iref ---------->|  +---------------------+               |                       |     |
+    vcm ----------->|  |        bias         |---------------+                       |     |
+    pd ------------>|  +---------------------+                                       |     |
+    clk ----------->|  +---------------------+                                       |     |
+                    |  |       clkgen        |--> f1 f1e f2 and complements (inside) |     |
+                    |  +---------------------+--> f1 f1b f2 f2b f2e f2eb ----------------+--> next stage
+                    +---------------------------------------------------------------------+
 
 Pins
 ----
 
+The macro abuts its neighbours left and right. Inputs reach its lower edge and outputs its upper
+edge on met2 or met3, and vdd and vss are met4 straps across the full width, so that abutting
+channels share them. build/lef/neesa.lef (``make lef``, through Magic) gives each pin's direction
+and use, and circuits/neesa.sym is the xschem symbol with the same pins.
+
 .. list-table::
    :header-rows: 1
-   :widths: 12 10 34 44
+   :widths: 12 8 10 34 36
 
    * - Pin
+     - Edge
      - Direction
      - Level
      - Source or load
    * - inp, inn
+     - lower
      - input
      - 1.2 Vpp differential, common mode within 50 mV of vcm
      - 100 ohm in each leg
+   * - clk
+     - lower
+     - input
+     - 0 to vdd, 20 MHz, high for tracking
+     - 100 ohm with 200 ps edges
+   * - pd
+     - lower
+     - input
+     - 0 to vdd, high for standby
+     - a logic output of the chip
+   * - iref
+     - lower
+     - input
+     - 10 uA into the pin, about 0.6 V; rises to the source's compliance in standby
+     - a pmos mirror from vdd
+   * - vcm
+     - lower
+     - input
+     - 0.9 V, within 30 mV
+     - shared reference
    * - outp, outn
+     - upper
      - output
      - outp - outn equals inp - inn at the sampling instant, held while F2 is high, common mode
        at vcm
      - the next stage, 0.5 pF of cap_mim_m3_1 per side whose far plate an nfet_01v8 switch on f2e
        ties to vcm
-   * - clk
-     - input
-     - 0 to vdd, 20 MHz, high for tracking
-     - 100 ohm with 200 ps edges
-   * - f2e
+   * - f1, f1b, f2, f2b
+     - upper
      - output
-     - 0 to vdd, falls before F2 at the end of each hold
-     - the gates of the next stage's two switches (nfet_01v8, 60 um by 0.15 um each in the
-       testbench)
-   * - iref
-     - input
-     - 10 uA into the pin
-     - current source from vdd
-   * - vcm
-     - input
-     - 0.9 V, within 30 mV
-     - shared reference
+     - 0 to vdd, the tracking and hold phases and their complements
+     - the next stage's own phase buffers (one inverter each in the clkgen testbench)
+   * - f2e, f2eb
+     - upper
+     - output
+     - 0 to vdd, falls (rises) before F2 falls at the end of each hold
+     - the next stage's summing-node gates (two 48 um transmission gates in the clkgen testbench)
    * - vdd, vss
+     - both sides
      - supply
      - 1.7 to 1.9 V
      - supply source
+
+Power-down
+----------
+
+pd high puts the channel in standby. The clock generator holds F1 and F1e high and F2 and F2e low
+and passes no clock edge beyond its first gate, so the summing nodes and plates stay tied and the
+first hold after wake-up is a valid sample. The bias block opens the iref path and clamps vbn and
+vbnc to vss and vbp and vbpc to vdd, which turns off the OTA and every mirror. The CMFB ties the
+outputs to vcm and cmc to vbcm, which the bias block leaves on its capacitors, so the sense
+capacitors keep their nominal charge. Every short pfet of the clock generator is 0.18 um long,
+because at 0.15 um the drivers that are off in standby leak about 2.4 uA at fast_hot.
+
+The powerdown testbench starts from the operating point with pd high, which is where an arbitrarily
+long standby leaves every node that standby does not drive, runs ten periods of standby with the
+clock running and the inputs still, then lets pd fall in a tracking phase and applies the function
+testbench's four levels in turn. The standby current is the average current into the vdd pin over
+eight whole periods of that transient. The wake-up is the number of periods after pd falls until
+every held value stays within 5.1 mV. Their rows (standby_current_fast_hot, standby_current_typical
+and wakeup) are in the table of electrical characteristics.
+
+The whole channel
+-----------------
+
+The macro's own rows simulate the flat Magic extraction of all five blocks and the top-level wiring
+(signoff/macro.toml). The offset row has no mismatch, because the wiring adds only systematic
+offset.
+
+.. include:: datasheet_macro.rst
 
 Operating conditions
 --------------------
@@ -253,11 +306,16 @@ coherent tone and writes the spectrum of its held values.
 Layout
 ------
 
-The OTA, the CMFB and the sampler are drawn, and ``make layout`` writes their GDS files. The table
-gives each cell's size and whether its GDS is the file that the sign-off run simulated. The clock
-generator and the bias block are not drawn.
+Every block is drawn, and ``make layout`` writes their GDS files and the macro's, which places the
+five as instances. The table gives each block's size and whether its GDS is the file that the
+sign-off run simulated. The macro is 65.64 by 256.73 um (16,851 um2, over the 15,000 um2 of its
+area row, which stands in signoff/pending); the channels up its sides and the met5 jumpers of the
+summing nodes are described in the layout notes (doc/layout.rst).
 
 .. include:: datasheet_layout.rst
+
+.. image:: img/layout_neesa.png
+   :alt: Layout of the macro
 
 .. image:: img/layout_ota.png
    :alt: Layout of the OTA
@@ -267,6 +325,12 @@ generator and the bias block are not drawn.
 
 .. image:: img/layout_sampler.png
    :alt: Layout of the sampler
+
+.. image:: img/layout_clkgen.png
+   :alt: Layout of the clock generator
+
+.. image:: img/layout_bias.png
+   :alt: Layout of the bias block
 
 Model
 -----

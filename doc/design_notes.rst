@@ -1410,3 +1410,68 @@ spec/model_transient/CORNER/run.log, and its tests built the same file, but sign
 that runs a command to command.log, so ``make datasheet`` on the CI run stopped with the file
 missing. doc/datasheet.py now reads command.log and tests/test_datasheet.py builds what signoff
 writes for a command bench.
+
+Standby leakage of the clock generator
+--------------------------------------
+With the clock held, the clock generator alone drew about 2.4 uA at fast_hot (1.9 V, 85 C). An
+off pfet_01v8 leaks about 29 nA/um there at 0.15 um and 0.27 nA/um at 0.18 um, while an off
+nfet_01v8 leaks about 12 pA/um, so nearly all of it came from the pfets of the drivers that are
+off in standby (f1b, f1eb, f2, f2e and their alignment pairs). Every short pfet of the clock
+generator is now 0.18 um long and 1.3 times as wide, which keeps its drive at 0.77 times that of
+the 0.15 um device scaled back up, and the stages ahead of the drivers are 1.3 times as wide to
+keep their fanout. The powerdown bench gives 22.2 nA at fast_hot and 1.1 nA at typical on the
+extracted cells (``signoff sim signoff/neesa.toml powerdown --corner typical,fast_hot``).
+
+The heavier gates stretched the gap from F2 low to F1 high to 1.62 ns at slow_hot on the
+schematic, over the 1.5 ns of clock_gap_max. The delay stages were shortened (delay1 from 0.8 to
+0.6 um, delay2 from 1.1 to 0.85 um) and the stages ahead of the drivers widened, which gave
+1.41 ns. The drawn clock generator's wiring raised it to 1.70 ns at slow_cold on its extraction,
+about 14 fF on each phase node and 11.5 fF on late1; halving all the wiring in a netlist trial
+still left 1.53 ns, so the latch's pfet pairs were made three times the single pfet and delay1
+0.5 um long, which gives 1.42 ns (signoff/clkgen.toml, extraction).
+
+Standby current read from coarse steps
+--------------------------------------
+The first powerdown bench took the solver's own steps through standby and averaged the vdd pin's
+current over 400 ns. It gave -6 nA over one stretch and -112 nA over the next at typical, because
+each clock edge still moves charge in and out of the pin through the first gate's overlap
+capacitance, and a trapezoid over a 20 ns step cannot integrate a 0.2 ns spike. With the 0.1 ns
+limit kept through standby the edges cancel over whole periods and the figure is 1.1 nA. The
+average also ends before the first level is applied, because an input step charges the input
+gates' wells from vdd.
+
+An ideal 10 uA source into the open iref path drove the pin to kilovolts. The bench feeds iref from
+a pmos mirror, as a chip's reference does, so the pin rises only to vdd in standby.
+
+Summing nodes of the macro
+--------------------------
+The sampler leaves xp and xn on met4 in its ring gaps, 1.93 um wide between wide top plates.
+A via4 needs a met4 pad of 1.18 um and 0.4 um from metal wider than 3 um, so it does not fit
+there (drc m4.5ab). The met5 jumpers start instead on a top-row unit of each net (r1c2 for xp, r1c4
+for xn), whose top plate encloses the via4, and cross the top dummy row over a dummy unit's centre
+each. xn's unit is further from the axis, so xp's met4 jog runs on past its own end by the
+difference and both jogs are 12.35 um long.
+
+On the first flat extraction xp saw 0.051 fF of f1 and xn none: the nearest of the clock runs
+under the sampler ran beside the switches of xp's half only. A vss run between the clock runs and
+the sampler took it to 0.014 fF. xp also saw 1.03 fF more of vss than xn, of which 1.11 fF is the
+OTA's own (its inp bar against its inn bar in signoff/ota.toml's extraction), so a 10 um vss run
+hung from a dummy unit's top plate under xn's jog makes it up: 0.205 fF.
+
+The offset without mismatch on the flat extraction was still 0.19 mV at typical and 0.33 mV at
+fast_hot, against 0.2 mV and the leaves' 0.033 mV. The clock taps into the sampler sat between its
+input columns, and f1eb, which rises at the very instant that the summing nodes are frozen, ran
+beside inp: inp saw 3.35 fF of f1eb and inn 0.53 fF. With the taps reordered so that f2 and f2b,
+which stand still at that instant, run beside the input columns and the sampling pair in the
+middle, the offset is -0.092 mV at typical, -0.050 mV at slow_cold and -0.136 mV at fast_hot
+(``signoff sim signoff/macro.toml offset --corner typical,slow_cold,fast_hot``). A vss run beside
+each input column would have been better still, but its via2 landing does not fit between the
+input columns and the taps at the 0.3 um spacing of met3.
+
+Channels beside the capacitor arrays
+------------------------------------
+The first macro ran its channel tracks 0.3 um from the sampler's met3 frame, which is the dummy
+units' bottom plate, and from the cmfb's capacitors. capm.2b wants 1.2 um from any met3 to a
+bottom plate, so each channel grew by 0.9 um. The tracks are 0.34 um wide at a 0.66 um pitch,
+because a via2 needs 0.065 um of met3 on each side and 0.085 um on two adjacent sides, which a
+0.3 um track cannot give.

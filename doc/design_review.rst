@@ -7,7 +7,9 @@ the first circuit was reviewed on the schematic from ngspice runs at the corners
 records, the model and the tests (D1 to D8). E5 comes from the review of the plan for the vcm
 tolerance. G1 to G5 come from the review after the tolerances landed, which ran CI from a clean
 clone, and H1 to H5 from the review of the plan's changes that followed it (the sign-off time
-budget, the OTA's headroom and the stage's time budget). Each finding was worked through with
+budget, the OTA's headroom and the stage's time budget). E2 and the lesser points on wake-up come
+from the review of the plans for the macro, power-down and the gain-of-two stage; E1, E3 and E4
+concern the stage and join the table when it is built. Each finding was worked through with
 a concrete failing case. The table keeps the case, its severity, the fix, and the bench or run
 that now covers it.
 
@@ -297,3 +299,26 @@ that now covers it.
      - A first budget of 3,000 CPU seconds for the stage, to be replaced by its first runs.
      - The stage's row of the sign-off time table; the stage is not built yet and stands in
        signoff/pending.
+   * - E2
+     - In hold xp and xn are virtual grounds, so a clock line that moves after F1e falls and
+       couples 1 fF more to one of them moves the output by 1.8 mV in every channel, and no
+       locked row sees the macro's top-level wiring.
+     - high
+     - Complementary clocks in pairs, a vss run between the clock runs and the sampler, the
+       clock taps ordered so that only phases that stand still at the sampling instant run
+       beside the input columns, xp's and xn's runs of equal length, and a vss run under xn's
+       jog for the 1.1 fF that the OTA's own input bars differ by. layout/balance.py --macro
+       prints each summing node's capacitance to every rail and clock line from the flat
+       extraction (doc/layout.rst).
+     - macro_offset in signoff/macro.toml, the offset without mismatch on the flat extraction,
+       at most 0.2 mV at typical, slow_cold and fast_hot.
+   * - E (wake-up)
+     - The sense capacitors float while the OTA is off, so after a long standby their error is
+       unbounded, and vbp recharges its 6.3 pF from the 10 uA mirror, up to 14 periods at
+       slow_cold.
+     - medium
+     - In standby the cmfb ties the outputs to vcm and cmc to vbcm, which the bias block leaves on
+       the capacitors, so the sense capacitors keep their nominal charge. The powerdown bench
+       starts from the operating point with pd high, which is where an arbitrarily long standby
+       leaves every node that standby does not drive.
+     - wakeup in signoff/neesa.toml, at most 20 periods at every corner.

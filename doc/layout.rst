@@ -1,12 +1,14 @@
 Layout
 ======
 
-The OTA, the CMFB and the sampler are drawn, each by a short klayout.db script in layout/ that
-places its devices from layers with the helpers of layout/devices.py and wires them at explicit
-coordinates. ``make layout`` writes build/gds/CELL.gds. Each cell has a configuration of its own
-in signoff/ (kind analog) that runs Magic's and KLayout's DRC, netgen LVS against the cell's
-schematic and one bench on the cell alone, and signoff/neesa.toml simulates the Magic extraction
-of every drawn cell in every locked row. The clock generator and the bias block stay schematics.
+Every block is drawn, each by a short klayout.db script in layout/ that places its devices from
+layers with the helpers of layout/devices.py and wires them at explicit coordinates, and
+layout/neesa.py places the five leaves' GDS as instances in the macro and wires them with straight
+runs. ``make layout`` writes build/gds/CELL.gds. Each leaf has a configuration of its own in
+signoff/ (kind analog) that runs Magic's and KLayout's DRC, netgen LVS against the cell's schematic
+and one bench on the cell alone, and signoff/neesa.toml simulates the Magic extraction of every
+leaf in every locked row. signoff/macro.toml runs the same checks and the lef check on the
+flattened macro, and its rows simulate the flat extraction, top-level wiring included.
 
 .. list-table::
    :header-rows: 1
@@ -36,6 +38,18 @@ of every drawn cell in every locked row. The clock generator and the bias block 
        switches below, the p half on the right and the n half mirrored, with the always-off
        cancelling switches outermost
      - cs_mismatch, within +-5 fF
+   * - clkgen
+     - 48.6 by 19.4
+     - nfet row at the bottom, a met2 channel, pfet row in one well at the top; drivers in
+       fingers of up to 4 um (nfet) and 10 um (pfet), each stage one line of a net table; each
+       complementary pair's met3 outputs 0.8 um apart and of equal length
+     - clock_f1e_lead, at least 0.2 ns
+   * - bias
+     - 54.5 by 20.3
+     - nfet row at the bottom and pfet row at the top, every gate in one direction; each mirror's
+       units in one diffusion (the 18 replica sources beside the reference sources, the replica
+       tail with its reference at its end)
+     - tail_ratio, 0.95 to 1.15 of 400 uA
 
 Every port is labelled on metal in the top cell, and so are plate_p and plate_n in the sampler,
 which benches probe.
@@ -156,3 +170,76 @@ within the 1 fF and 0.1 fF that the offset allows. The doubled feedback nfets ra
 coupling to its own summing node from 27 to 35.1 fF, which the cancelling switches match with
 34.5 fF to the other output. The route from the sampler to the OTA is not drawn yet, so
 circuits/neesa.spice gives xp and xn an equal 5 fF estimate.
+
+The macro
+---------
+
+The macro is 65.4 by 257.9 um. From its lower edge up it holds the clock generator, a band of nine
+met2 runs that carry the clock generator's phases across to the sampler's taps and the channels,
+the sampler, the OTA turned by 180 degrees so that its input pair faces the sampler, the CMFB
+mirrored so that outp is on the right as in the sampler and the OTA, a band of three met2 runs for
+the bias lines, and the bias block, flipped so that its outputs face down. A channel 4.87 um wide
+runs up each side with six met3 tracks at a 0.66 um pitch: on the left vss, iref, pd, f1b, f1 and
+outn, on the right vdd, f2eb, f2e, f2b, f2 and outp, the outputs innermost at mirrored places. The
+bias lines and cmc run down the space beside the OTA and the CMFB, each bias line between two runs
+of its own rail. xp and xn leave the sampler on met5 from a top-row unit each, over the top dummy
+row, and reach the OTA's input bars on met4 3 um apart. vdd and vss are met4 straps across the
+full width over the clock generator and the bias block, so that abutting channels share them, and
+met3 spines in the channels tie every leaf's rails to them.
+
+The channels and the two bands cost area: the macro's 16,865 um2 is over the 15,000 um2 of
+macro_area, and stands in signoff/pending. The leaves alone take 12,620 um2.
+
+The summing nodes' capacitances to every rail and clock line in the flat extraction, printed by
+``python3 layout/balance.py --macro build/extracted/neesa.spice`` from the extraction that
+``signoff extract signoff/macro.toml neesa`` writes at the commit "Macro: clock taps reordered so
+the sampling pair stands between the input columns, clkgen drawn in every configuration", in fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - To
+     - xp
+     - xn
+     - Difference
+   * - vss
+     - 17.445
+     - 17.240
+     - +0.205
+   * - vdd
+     - 4.346
+     - 4.370
+     - -0.025
+   * - f1
+     - 0.014
+     - 0
+     - +0.014
+   * - f1b
+     - 0
+     - 0
+     - 0
+   * - f1e
+     - 1.624
+     - 1.624
+     - 0
+   * - f1eb
+     - 2.104
+     - 2.104
+     - 0
+   * - f2
+     - 0
+     - 0.014
+     - -0.014
+   * - f2b
+     - 0.031
+     - 0.031
+     - 0
+   * - f2e, f2eb
+     - 0
+     - 0
+     - 0
+
+Every difference is within the 1 fF to a rail and 0.1 fF to a clock line that the offset allows.
+Each output couples 35.5 fF to the summing node whose capacitor flips onto it and 34.5 fF to the
+other, as in the sampler alone. The offset without mismatch on the flat extraction is the row
+macro_offset of signoff/macro.toml.

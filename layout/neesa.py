@@ -161,7 +161,7 @@ via1(VCM_X + 0.6, shield_y)
 # inputs straight up from the pins into the sampler's columns, over the clkgen
 for net, x in (("inp", 30.85), ("inn", 24.85)):
     column_x, column_y = at(sampler, x, 5.0)
-    pin = vline("met3", column_x, 0.15, column_y, 0.3)
+    vline("met3", column_x, 0.2, column_y, 0.3)
     dev.label(cell, net, box("met3", column_x - 0.15, 0, column_x + 0.15, 0.6), "met3")
 
 # summing nodes: met5 from a top-row unit of each over the sampler's top dummy row, then met4 to the
@@ -274,7 +274,7 @@ for net, (local_x, local_y) in CMFB_ENTRIES.items():
     via2(track, y)
 vcm_x, vcm_y = at(cmfb, 23.715, 6.78)
 hline("met2", VCM_X, vcm_x, vcm_y)
-vline("met2", VCM_X, 0.0, vcm_y)
+vline("met2", VCM_X, 0.2, vcm_y)
 dev.label(cell, "vcm", box("met2", VCM_X - 0.15, 0, VCM_X + 0.15, 0.6), "met2")
 
 # bias: iref and pd at its top left corner

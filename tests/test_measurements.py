@@ -429,10 +429,10 @@ WAKE_LEVELS = (0.6, -0.6, 0.3, -0.3)
 
 
 def held_line(name, values):
-    # sample n is held from 526 + 50(n - 1) ns to 575 + 50(n - 1) ns
+    # sample n is held from 326 + 50(n - 1) ns to 375 + 50(n - 1) ns
     points, previous = ["0 0"], 0
     for n, value in enumerate(values):
-        start = 525.5 + 50 * n
+        start = 325.5 + 50 * n
         points += [f"{start}n {previous}", f"{start + 0.1}n {value}"]
         previous = value
     return f"{name} {name[1:]} 0 pwl({' '.join(points)})"

@@ -1,30 +1,34 @@
 # Neesa
 
 Neesa is the per-channel front-end track-and-hold of a 64-channel wearable ultrasound patch chip
-in SKY130. It is a fully differential, offset-compensated flip-around track-and-hold that samples
-a 1.2 Vpp differential echo at 20 MS/s and hands the held value to the first 1.5-bit stage of a
-pipelined ADC. During tracking the OTA sits in unity gain, so its offset is stored on the sampling
-capacitors while the switched-capacitor CMFB holds the outputs at vcm. The summing nodes are
-released first, on the early-off phase F1e (bottom-plate sampling), and in hold each capacitor
-flips onto the output that shared its summing node, which cancels the stored offset. Capacitor
-mismatch drops out of the gain because each capacitor is its own feedback element.
+in SKY130, delivered as one placeable macro with its LEF and symbol. It is a fully differential,
+offset-compensated flip-around track-and-hold that samples a 1.2 Vpp differential echo at 20 MS/s
+and hands the held value to the first 1.5-bit stage of a pipelined ADC. During tracking the OTA
+sits in unity gain, so its offset is stored on the sampling capacitors while the switched-capacitor
+CMFB holds the outputs at vcm. The summing nodes are released first, on the early-off phase F1e
+(bottom-plate sampling), and in hold each capacitor flips onto the output that shared its summing
+node, which cancels the stored offset. Capacitor mismatch drops out of the gain because each
+capacitor is its own feedback element. The clock generator exports its phases for the next stage,
+and pd puts the channel in standby, from which it wakes in a few periods.
 
 ```
-                +------------------------- sampler ---------------------------+
- inp --100R---->| F1 gates --> plate_p, plate_n --||-- xn, xp <-- F1e gates       |
- inn --100R---->|              plate_p, plate_n --> F2 flip gates --> outp, outn   |
-                +-----------------+----------------------------+--------------+
-                          xp, xn  |                            | outp, outn
-                                  v                            |
-                +-----------------+--+   cmc   +-----------+   +--> outp, outn
-                |        ota         |<--------|   cmfb    |<--+    to the next stage
-                +--------------------+         +-----------+
-                  ^ vbn vbnc vbp vbpc                ^ vbcm, vcm
-                +--------------------+               |
- iref --------->|        bias        |---------------+
-                +--------------------+
- clk ---------->|       clkgen       |--> f1 f1e f2 and complements, f2e to the next stage
-                +--------------------+
+                 +--------------------------- neesa (macro) ----------------------------+
+                 |  +------------------------ sampler -------------------------+        |
+ inp --100R----->|  | F1 gates --> plate_p, plate_n --||-- xn, xp <-- F1e gates  |        |
+ inn --100R----->|  |              plate_p, plate_n --> F2 flip gates ----------+--+-----+--> outp, outn
+                 |  +------------------+------------------------------------+---+  |     |
+                 |             xp, xn  v                                    ^      |     |
+                 |  +------------------+--+   cmc    +--------+             |      |     |
+                 |  |         ota         |<---------|  cmfb  |<------------+------+     |
+                 |  +---------------------+          +--------+                    |     |
+                 |     ^ vbn vbnc vbp vbpc                ^ vbcm, vcm              |     |
+ iref ---------->|  +---------------------+               |                        |     |
+ vcm ----------->|  |        bias         |---------------+                        |     |
+ pd ------------>|  +---------------------+   pd high: bias off, cmfb holds charge |     |
+ clk ----------->|  +---------------------+   pd high: held in tracking, no edges  |     |
+                 |  |       clkgen        |--> f1 f1e f2 and complements (inside)  |     |
+                 |  +---------------------+--> f1 f1b f2 f2b f2e f2eb ------------------+--> to the next stage
+                 +-----------------------------------------------------------------------+
 ```
 
 ## First commands
@@ -136,28 +140,36 @@ faults, and `make test` 1,349 s and 7,917 CPU seconds, under the 30 minutes that
 over the 7,500 CPU seconds of the plan's budget, by 417 s; the shortfall stands in
 signoff/pending. The design notes (Sign-off time) have each bench's runs and seconds.
 
-## Ports
+## Pins
 
-| Port | Direction | Function |
-|---|---|---|
-| inp, inn | input | differential input, 1.2 Vpp differential, common mode within 50 mV of vcm |
-| outp, outn | output | held differential output, outp - outn = inp - inn |
-| clk | input | sampling clock, 20 MHz, high for tracking |
-| f2e | output | early-off hold phase for the next stage's bottom-plate switch |
-| iref | input | bias current, 10 uA into the pin |
-| vcm | input | common-mode reference, 0.9 V within 30 mV |
-| vdd, vss | supply | 1.7 to 1.9 V |
+The macro is a rectangle that abuts its neighbours left and right at a fixed pitch. Inputs reach its
+lower edge and outputs its upper edge, each on met2 or met3, and vdd and vss are met4 straps that run
+across the full width, so that abutting channels share them. build/lef/neesa.lef (`make lef`) and
+circuits/neesa.sym give the same pins.
+
+| Pin | Edge | Direction | Function and levels |
+|---|---|---|---|
+| inp, inn | lower | input | differential input, 1.2 Vpp differential, common mode within 50 mV of vcm |
+| clk | lower | input | sampling clock, 20 MHz, rail to rail, high for tracking |
+| pd | lower | input | power-down, rail to rail, high for standby |
+| iref | lower | input | bias current, 10 uA into the pin, from a source whose compliance reaches vdd |
+| vcm | lower | input | common-mode reference, 0.9 V within 30 mV |
+| outp, outn | upper | output | held differential output, outp - outn = inp - inn, common mode vcm |
+| f1, f1b | upper | output | tracking phase and complement, rail to rail, for the next stage's own buffers |
+| f2, f2b | upper | output | hold phase and complement, rail to rail, for the next stage's own buffers |
+| f2e, f2eb | upper | output | early-off hold phase and complement, for the next stage's summing-node gates |
+| vdd, vss | both sides | supply | 1.7 to 1.9 V, met4 straps across the cell |
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| circuits/ | one subcircuit a block (ota, cmfb, sampler, clkgen, bias) and neesa.spice, which wires them |
-| layout/ | one klayout.db script for each drawn cell (ota, cmfb, sampler), devices.py, which they share, and balance.py, which sums an extraction's wiring capacitance between the summing nodes and each rail and clock line |
+| circuits/ | one subcircuit a block (ota, cmfb, sampler, clkgen, bias), neesa.spice, which wires them, and neesa.sym, the macro's xschem symbol |
+| layout/ | one klayout.db script for each cell (ota, cmfb, sampler, clkgen, bias and the macro, neesa.py, which places the other five), devices.py, which they share, lef.tcl, the Magic script of `make lef`, and balance.py, which sums an extraction's wiring capacitance between the summing nodes and each rail and clock line |
 | benches/ | the ngspice decks that signoff runs, their fixtures, the FFT and noise post scripts, and the model bench (model.py with its deck model.sp) |
 | benches/blocks/ | short block benches for plain ngspice |
 | budget/ | the error budget that sizes the OTA |
-| signoff/ | the sign-off configurations (neesa.toml for the whole circuit, one for each drawn cell), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (neesa.toml for every row on the leaves' extractions, macro.toml for the macro's own drc, lvs, pex, lef and rows on its flat extraction, and one for each leaf), the locked limits and the pending list |
 | model/ | the real-number model neesa.sv, its testbench tb_neesa.sv and the Icarus runner icarus.py |
 | crossings/ | the configuration of the crossing runs, with the OTA's headroom and folding-pole benches, which CI does not run |
 | characterise/ | the configuration and record script of the long runs, which CI does not run |
@@ -172,9 +184,14 @@ command `signoff`, which must be installed on the machine. Only a run whose last
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending.
 
-The drawn cells, written to build/gds (never committed):
+The five leaves and the macro, written to build/gds (never committed):
 
     make layout
+
+The macro's abstract, written through Magic to build/lef/neesa.lef, with each pin's direction and
+use:
+
+    make lef
 
 `make function` and `make test` are under First commands above.
 
