@@ -7,9 +7,9 @@ etrack track track_p xp xring.xsampler.plate_n 1
 
 * the tracking phase as a guess for the frozen operating points: without it one of the thirteen
 * at slow_hot lands with f1 low and f1e high, a state the clock generator never takes
-.nodeset v(xring.f1)={vdd} v(xring.f1b)=0 v(xring.f1e)={vdd} v(xring.f1eb)=0 v(xring.f2)=0 v(xring.f2b)={vdd}
+.nodeset v(f1)={vdd} v(f1b)=0 v(xring.f1e)={vdd} v(xring.f1eb)=0 v(f2)=0 v(f2b)={vdd}
 
-.save v(xring.f1) v(xring.f1b) v(xring.f2b) v(xring.f1eb) v(vdd) v(vcm) v(clk) v(sigp) v(sign) v(outp) v(outn) v(cmc) v(xring.f1e) v(xring.f2) v(f2e) v(track)
+.save v(f1) v(f1b) v(f2b) v(xring.f1eb) v(vdd) v(vcm) v(clk) v(sigp) v(sign) v(outp) v(outn) v(cmc) v(xring.f1e) v(f2) v(f2e) v(track)
 
 .control
 * clock and input waveforms come from benches/model.py, which writes them below this line
@@ -18,13 +18,13 @@ let index = 0
 let count = length(levels)
 
 * the transient comes from benches/model.py too, which writes it below this line
-linearize v(vdd) v(vcm) v(clk) v(sigp) v(sign) v(outp) v(outn) v(xring.f1e) v(xring.f2) v(f2e) v(track)
+linearize v(vdd) v(vcm) v(clk) v(sigp) v(sign) v(outp) v(outn) v(xring.f1e) v(f2) v(f2e) v(track)
 let held = v(outp) - v(outn)
 let input = v(sigp) - v(sign)
 let common = (v(outp) + v(outn))/2 - v(vcm)
 let clock = v(clk)
 let f1e = v(xring.f1e)
-let f2 = v(xring.f2)
+let f2 = v(f2)
 let f2e_phase = v(f2e)
 let supply = v(vdd)
 let tracked = v(track)
@@ -61,10 +61,10 @@ while const.index < const.count
   let op_common = (v(outp) + v(outn))/2 - v(vcm) - tran1.freeze_common
   let op_difference = v(outp) - v(outn) - tran1.freeze_difference
   let level = v(sigp) - v(sign)
-  let f1_level = v(xring.f1)/v(vdd)
-  let f1b_level = v(xring.f1b)/v(vdd)
+  let f1_level = v(f1)/v(vdd)
+  let f1b_level = v(f1b)/v(vdd)
   let f1e_level = v(xring.f1e)/v(vdd)
-  let f2_level = v(xring.f2)/v(vdd)
+  let f2_level = v(f2)/v(vdd)
   set tag = "$&const.index"
   set name = op_{$tag}.txt
   wrdata $name level op_common op_difference f1_level f1b_level f1e_level f2_level

@@ -140,7 +140,7 @@ class Value:
     netlist: str
 
 
-def read_values(path, corner_names):
+def read_values(path, corner_names, skip=()):
     try:
         text = Path(path).read_text()
     except FileNotFoundError:
@@ -160,6 +160,8 @@ def read_values(path, corner_names):
         if len(fields) != len(VALUE_COLUMNS):
             fail(path, f"line {line_number} has {len(fields)} fields, not {len(VALUE_COLUMNS)}")
         row, where, text_value, unit, netlist = (cell.strip() for cell in fields)
+        if row in skip:
+            continue
         try:
             value = float(text_value)
         except ValueError:
@@ -698,28 +700,34 @@ def layout_lines(drawn):
 
 
 def macro_lines(run, config, label):
-    """the whole channel's own rows, each corner's figure on its flat extraction"""
-    values = read_values(Path(run, "spec", "values.csv"), config.corner_names)
+    """the whole channel's own rows, each corner's figure on its flat extraction, and its outline"""
+    # an area row is judged on the cell's outline, not at a corner, and comes from report.json
+    areas = [spec for spec in config.specs if spec["figure"].endswith(".area_um2")]
+    values = read_values(Path(run, "spec", "values.csv"), config.corner_names,
+                         {spec["name"] for spec in areas})
     report = read_report(Path(run, "report.json"))
     corners = config.corner_names
     rows = []
     for spec in config.specs:
+        if spec in areas:
+            continue
         entries = {entry.corner: entry for entry in values.get(spec["name"], [])}
-        if spec["figure"].endswith(".area_um2"):
-            area = report.get("figures", {}).get(spec["figure"])
-            if area is None:
-                fail(run, f"report.json holds no {spec['figure']}")
-            figures = [number(area)] + [""] * (len(corners) - 1)
-        else:
-            missing = [corner for corner in corners if corner not in entries]
-            if missing:
-                fail(run, f"the row {spec['name']} has no value at {', '.join(missing)}")
-            figures = [number(entries[corner].value) for corner in corners]
-        rows.append([escape(spec["about"]) + f" (``{spec['name']}``)", *figures, spec.get("unit", ""),
+        missing = [corner for corner in corners if corner not in entries]
+        if missing:
+            fail(run, f"the row {spec['name']} has no value at {', '.join(missing)}")
+        rows.append([escape(spec["about"]) + f" (``{spec['name']}``)",
+                     *(number(entries[corner].value) for corner in corners), spec.get("unit", ""),
                      limit_text(spec)])
     lines = [f"From {label}, on the flat extraction of the whole channel.", ""]
-    return lines + list_table("The whole channel", ["Row", *corners, "Unit", "Limit"], rows,
-                              [40] + [10] * len(corners) + [8, 12])
+    lines += list_table("The whole channel", ["Row", *corners, "Unit", "Limit"], rows,
+                        [40] + [10] * len(corners) + [8, 12])
+    for spec in areas:
+        area = report.get("figures", {}).get(spec["figure"])
+        if area is None:
+            fail(run, f"report.json holds no {spec['figure']}")
+        lines += ["", f"The outline's area is {area:,.0f} um2 against {limit_text(spec)} um2 "
+                      f"(``{spec['name']}``)."]
+    return lines
 
 
 def records_lines(out):

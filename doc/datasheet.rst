@@ -162,10 +162,10 @@ capacitors keep their nominal charge. Every short pfet of the clock generator is
 because at 0.15 um the drivers that are off in standby leak about 2.4 uA at fast_hot.
 
 The powerdown testbench starts from the operating point with pd high, which is where an arbitrarily
-long standby leaves every node that standby does not drive, runs ten periods of standby with the
+long standby leaves every node that standby does not drive, runs six periods of standby with the
 clock running and the inputs still, then lets pd fall in a tracking phase and applies the function
 testbench's four levels in turn. The standby current is the average current into the vdd pin over
-eight whole periods of that transient. The wake-up is the number of periods after pd falls until
+four whole periods of that transient. The wake-up is the number of periods after pd falls until
 every held value stays within 5.1 mV. Their rows (standby_current_fast_hot, standby_current_typical
 and wakeup) are in the table of electrical characteristics.
 

@@ -174,11 +174,11 @@ circuits/neesa.spice gives xp and xn an equal 5 fF estimate.
 The macro
 ---------
 
-The macro is 65.4 by 257.9 um. From its lower edge up it holds the clock generator, a band of nine
+The macro is 65.64 by 256.73 um. From its lower edge up it holds the clock generator, a band of nine
 met2 runs that carry the clock generator's phases across to the sampler's taps and the channels,
 the sampler, the OTA turned by 180 degrees so that its input pair faces the sampler, the CMFB
 mirrored so that outp is on the right as in the sampler and the OTA, a band of three met2 runs for
-the bias lines, and the bias block, flipped so that its outputs face down. A channel 4.87 um wide
+the bias lines, and the bias block, flipped so that its outputs face down. A channel 4.97 um wide
 runs up each side with six met3 tracks at a 0.66 um pitch: on the left vss, iref, pd, f1b, f1 and
 outn, on the right vdd, f2eb, f2e, f2b, f2 and outp, the outputs innermost at mirrored places. The
 bias lines and cmc run down the space beside the OTA and the CMFB, each bias line between two runs
@@ -187,7 +187,7 @@ row, and reach the OTA's input bars on met4 3 um apart. vdd and vss are met4 str
 full width over the clock generator and the bias block, so that abutting channels share them, and
 met3 spines in the channels tie every leaf's rails to them.
 
-The channels and the two bands cost area: the macro's 16,865 um2 is over the 15,000 um2 of
+The channels and the two bands cost area: the macro's 16,851 um2 is over the 15,000 um2 of
 macro_area, and stands in signoff/pending. The leaves alone take 12,620 um2.
 
 The summing nodes' capacitances to every rail and clock line in the flat extraction, printed by
