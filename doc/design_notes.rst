@@ -1475,3 +1475,74 @@ units' bottom plate, and from the cmfb's capacitors. capm.2b wants 1.2 um from a
 bottom plate, so each channel grew by 0.9 um. The tracks are 0.34 um wide at a 0.66 um pitch,
 because a via2 needs 0.065 um of met3 on each side and 0.085 um on two adjacent sides, which a
 0.3 um track cannot give.
+
+Sign-off time with every block drawn
+------------------------------------
+In the clean-clone CI run at the commit "Model bench reads the exported phases at the top level;
+crossings and characterisation configurations on the drawn clock generator and bias; datasheet
+writes the macro's rows and layout", make test used 10,225 CPU seconds (10,093 user, 132 system)
+in 1,712 s on 8 cores, against 7,917 in the run before the clock generator and the bias block were
+drawn. The seconds a run below are read from the run folders (``python3 doc/runtimes.py``) of that
+run and of the one before:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds, schematic clkgen and bias
+     - Seconds, every block drawn
+   * - offset
+     - 100
+     - 2,917
+     - 3,570
+   * - model_transient
+     - 3
+     - 1,202
+     - 1,362
+   * - stability
+     - 14
+     - 876
+     - 1,073
+   * - model
+     - 5
+     - 833
+     - 1,043
+   * - sfdr
+     - 3
+     - 667
+     - 869
+   * - powerdown (new)
+     - 5
+     - not built
+     - 268
+   * - clkgen
+     - 5
+     - 38
+     - 76
+   * - signoff/neesa.toml faults
+     - 10
+     - 714
+     - 836
+   * - signoff/macro.toml rows (new)
+     - 6
+     - not built
+     - 180
+
+The extracted clock generator carries 245 fF of wiring on about three times as many nodes as its
+schematic, and every clocked bench simulates it, so each became 20 to 30 % dearer. The powerdown
+bench's first cut held the 0.1 ns step through its wake-up too and took about 120 s a run on the
+extracted cells; with the solver's own steps after pd falls it takes 47 to 65 s, and its wake-up at
+typical went from 10 to 9 periods, one period at the 5.1 mV threshold, against a limit of 20.
+signoff/clkgen.toml and signoff/bias.toml take 15 and 4 s and signoff/macro.toml 39 s with its
+drc, lvs, pex and lef. The total is over the 8,200 CPU seconds that the plan's budget leaves
+before the gain-of-two stage, which stands in signoff/pending.
+
+Rows that moved when the clock generator and bias were drawn
+------------------------------------------------------------
+With the drawn clock generator and bias block and without the schematic's wire loads, the INL at
+slow_cold rose from 0.046 to 0.127 mV and at vcm 0.93 V from 0.267 to 0.361 mV, sfdr at slow_cold
+fell from 59.91 to 59.74 dB, and the F1e skew at typical rose from 24 to 44 ps on the extraction,
+because the layout's wiring weighs more on early1_bar than on early1_pass. Every row stays met.
+The OTA's tail runs 4 to 8.5 % above 400 uA in the bias block's own bench, because the tail
+source is not cascoded and works at about 1.1 V of vds against the reference's 0.23 V.

@@ -75,16 +75,12 @@ layout.dbu = 0.001
 cell = layout.create_cell("clkgen")
 
 
-def square(layer, x, y, size):
-    return dev.box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
 def via1(x, y):
-    square("via", x, y, 0.15)
+    dev.square(cell, "via", x, y, 0.15)
 
 
 def via2(x, y):
-    square("via2", x, y, 0.2)
+    dev.square(cell, "via2", x, y, 0.2)
 
 
 def transistors(stage):

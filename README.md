@@ -38,107 +38,122 @@ installed:
 
     make function
 
-draws the three drawn cells into build/gds and runs the whole circuit at typical on their
-extractions, printing its held values, errors and supply current. It took 38 s on 8 cores
-(98 CPU seconds) on a fresh clone.
+draws the five leaves and the macro into build/gds and runs the whole circuit at typical on the
+leaves' extractions, printing its held values, errors and supply current. It took 52 s on 8 cores
+(116 CPU seconds) on a fresh clone.
 
     make test
 
-runs the pytest tests and then `signoff run` on each configuration in signoff/, as CI does. In the
-clean-clone CI run with an empty HOME it took 22.5 minutes on 8 cores and 7,917 CPU seconds
-(user and system, from GNU time), which is about 66 minutes on 2 cores. Only a configuration whose
-last line is SIGNOFF PASS is signed off.
+draws the views, runs the pytest tests and then `signoff run` on each configuration in signoff/,
+as CI does. In the clean-clone CI run with an empty HOME it took 28.5 minutes on 8 cores and
+10,225 CPU seconds (user and system, from GNU time), which is about 85 minutes on 2 cores. Only a
+configuration whose last line is SIGNOFF PASS is signed off.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/neesa.toml` in the clean-clone CI run
-(.ci/run with an empty HOME, on 8 cores) at the commit "Datasheet: from how far into the hold
-the model follows the transistors within 1 mV", with the OTA, CMFB and sampler simulated as their
-Magic extractions (capacitance only) and the clock generator and bias block as schematics, at the
-corners of signoff/neesa.limits.toml. signoff labels these rows "met on the schematic" because two
-blocks are not drawn. The noise figure is an estimate from .noise in both phases plus 2kT/CS,
-because ngspice has no periodic noise analysis. The tables are copied from
-build/signoff/neesa/spec/table.md of that run.
+Every figure below comes from the clean-clone CI run (.ci/run with an empty HOME, on 8 cores) at
+the commit "Model bench reads the exported phases at the top level; crossings and characterisation
+configurations on the drawn clock generator and bias; datasheet writes the macro's rows and
+layout", and the tables are copied from build/signoff/NAME/spec/table.md of that run.
+signoff/neesa.toml simulates the Magic extraction (capacitance only) of all five leaves, wired by
+circuits/neesa.spice, at the corners of signoff/neesa.limits.toml; signoff/macro.toml simulates
+the flat extraction of the whole macro, its top-level wiring included, at typical, slow_cold and
+fast_hot. The noise figure is an estimate from .noise in both phases plus 2kT/CS, because ngspice
+has no periodic noise analysis.
+
+The specification's rows (signoff/neesa.toml, SIGNOFF PASS):
 
 | Row | Limit | Worst | Unit | Corner | Source | Status |
 |---|---|---|---|---|---|---|
-| Held-value error on a full-scale DC staircase at 20 MS/s, typical corner | at most 5.1 | 0.9303 | mV | typical | extraction | met |
-| Held-value error on a full-scale DC staircase at 20 MS/s | at most 5.1 | 1.0497 | mV | fast_cold | extraction | met |
-| Residual differential offset, no trim, \|mean\| + 3 sigma of 30 mismatch samples | at least -1.5, at most 1.5 | 0.70599 | mV | fast_hot, 3sigma of 30 samples | extraction | met |
-| Gain error \|G - 1\| from nine DC levels across +-0.6 V, end of hold at 20 MS/s | at most 0.6 | 0.15358 | % | fast_hot | extraction | met |
-| Largest deviation of the held value from the best-fit line over nine DC levels | at most 1.5 | 0.046342 | mV | slow_cold | extraction | met |
-| Phase margin of the differential loop, sampling configuration | at least 60 | 72.407 | deg | slow_cold | extraction | met |
-| Phase margin of the differential loop, hold configuration | at least 60 | 78.203 | deg | fast_cold | extraction | met |
-| Phase margin of the common-mode loop, sampling configuration | at least 45 | 101.38 | deg | slow_cold | extraction | met |
-| Phase margin of the common-mode loop, hold configuration | at least 45 | 87.97 | deg | slow_cold | extraction | met |
-| Held-value error after a supply ramp from 0 V with every node discharged | at most 5.1 | 0.9252 | mV | fast_hot | extraction | met |
-| Output differential noise at 85 C, estimate from .noise in both phases plus kT/C | at most 300 | 239.13 | uV rms | typical temp=85 | extraction | met |
-| Supply current at 1.8 V, 27 C and 20 MS/s | at most 1.6 | 1.0328 | mA | typical | extraction | met |
-| Largest difference between model and transistor held values at nine DC levels, no mismatch | at most 1 | 0.1141 | mV | slow_cold | model against extraction | met |
-| Model SNDR, full-scale coherent tone near 2.4 MHz, 4096 samples, slow-hot parameters | at least 50 | 63.868 | dB | slow_hot | model, parameters from the extraction | met |
-| SFDR for a 64-sample coherent tone, typical corner | at least 55 | 82.894 | dB | typical | extraction | met (stretch) |
-| Offset sigma, 3 sigma at most 0.8 mV | at most 0.266666 | 0.22975 | mV | fast_hot, sigma of 30 samples | extraction | met (stretch) |
+| Held-value error on a full-scale DC staircase at 20 MS/s, typical corner | at most 5.1 | 0.9072 | mV | typical | extraction | met |
+| Held-value error on a full-scale DC staircase at 20 MS/s | at most 5.1 | 0.9675 | mV | fast_cold | extraction | met |
+| Residual differential offset, no trim, \|mean\| + 3 sigma of 30 mismatch samples | at least -1.5, at most 1.5 | -0.66769 | mV | fast_hot, 3sigma of 30 samples | extraction | met |
+| Gain error \|G - 1\| from nine DC levels across +-0.6 V, end of hold at 20 MS/s | at most 0.6 | 0.15162 | % | fast_hot | extraction | met |
+| Largest deviation of the held value from the best-fit line over nine DC levels | at most 1.5 | 0.12712 | mV | slow_cold | extraction | met |
+| Phase margin of the differential loop, sampling configuration | at least 60 | 72.072 | deg | slow_cold | extraction | met |
+| Phase margin of the differential loop, hold configuration | at least 60 | 78.035 | deg | fast_cold | extraction | met |
+| Phase margin of the common-mode loop, sampling configuration | at least 45 | 101.05 | deg | slow_hot | extraction | met |
+| Phase margin of the common-mode loop, hold configuration | at least 45 | 87.825 | deg | slow_cold | extraction | met |
+| Held-value error after a supply ramp from 0 V with every node discharged | at most 5.1 | 0.9121 | mV | fast_hot | extraction | met |
+| Output differential noise at 85 C, estimate from .noise in both phases plus kT/C | at most 300 | 239.28 | uV rms | typical temp=85 | extraction | met |
+| Supply current at 1.8 V, 27 C and 20 MS/s | at most 1.6 | 1.0457 | mA | typical | extraction | met |
+| Largest difference between model and transistor held values at nine DC levels, no mismatch | at most 1 | 0.1358 | mV | slow_cold | model against extraction | met |
+| Model SNDR, full-scale coherent tone near 2.4 MHz, 4096 samples, slow-hot parameters | at least 50 | 63.769 | dB | slow_hot | model, parameters from the extraction | met |
+| SFDR for a 64-sample coherent tone, typical corner | at least 55 | 78.423 | dB | typical | extraction | met (stretch) |
+| Offset sigma, 3 sigma at most 0.8 mV | at most 0.266666 | 0.22022 | mV | fast_hot, sigma of 30 samples | extraction | met (stretch) |
 
-The project's own rows in the same run:
+The project's own rows of the same configuration:
 
 | Row | Limit | Worst | Unit | Corner | Source | Status |
 |---|---|---|---|---|---|---|
-| F1e falls ahead of F1, the sampling instant ahead of the input gates | at least 0.2 | 0.56329 | ns | fast_cold | schematic | met |
-| F2e falls ahead of F2, so the next stage samples before the flip gates open | at least 0.2 | 0.50145 | ns | fast_cold | schematic | met |
-| Non-overlap from F1 low to F2 high | at least 0.3 | 0.53148 | ns | fast_cold | schematic | met |
-| Non-overlap from F2 low to F1 high | at least 0.3 | 0.87023 | ns | fast_cold | schematic | met |
-| Largest lead or gap of the clock phases | at most 1.5 | 1.3587 | ns | slow_hot | schematic | met |
-| Time F2 is high in each 50 ns period | at least 22 | 23.72 | ns | slow_hot | schematic | met |
-| Skew of F1 against its complement, worse edge | at most 50 | 19.531 | ps | typical | schematic | met |
-| Skew of F1e against its complement, worse edge | at most 50 | 23.731 | ps | typical | schematic | met |
-| Skew of F2 against its complement, worse edge | at most 50 | 20.128 | ps | typical | schematic | met |
-| Phase margin of the differential loop, sampling configuration, vcm 30 mV either side of 0.9 V | at least 60 | 67.885 | deg | slow_cold vcm=0.93 | extraction | met |
-| Phase margin of the differential loop, hold configuration, vcm 30 mV either side of 0.9 V | at least 60 | 73.631 | deg | slow_cold vcm=0.93 | extraction | met |
-| Phase margin of the differential loop, hold configuration, with the next stage's switch held open | at least 60 | 70.763 | deg | slow_cold next_stage=0 | extraction | met |
-| Gain error \|G - 1\| from nine DC levels across +-0.6 V, vcm 30 mV either side of 0.9 V | at most 0.6 | 0.17675 | % | slow_cold vcm=0.93 | extraction | met |
-| Largest deviation of the held value from the best-fit line over nine DC levels, vcm 30 mV either side of 0.9 V | at most 1.5 | 0.26663 | mV | slow_cold vcm=0.93 | extraction | met |
-| Held-value error of the IP's own output at the end of the hold, vcm 30 mV either side of 0.9 V | at most 5.1 | 1.8682 | mV | slow_cold vcm=0.93 | extraction | met |
-| Offset without mismatch with the input common mode 50 mV above and below vcm | at least -0.1, at most 0.1 | -0.033324 | mV | fast_cold input_cm=-0.05 | extraction | met |
-| SFDR for a 64-sample coherent tone at the slow corners, where the input gates are weakest | at least 55 | 59.909 | dB | slow_cold | extraction | met |
-| Largest difference between model and transistor held values on the sfdr tone and 14 ns into the hold after full-scale steps | at most 1 | 0.2959 | mV | slow_cold | model against extraction | met |
+| F1e falls ahead of F1, the sampling instant ahead of the input gates | at least 0.2 | 0.66133 | ns | fast_cold | extraction | met |
+| F2e falls ahead of F2, so the next stage samples before the flip gates open | at least 0.2 | 0.77331 | ns | fast_cold | extraction | met |
+| Non-overlap from F1 low to F2 high | at least 0.3 | 0.7698 | ns | fast_cold | extraction | met |
+| Non-overlap from F2 low to F1 high | at least 0.3 | 0.86198 | ns | fast_cold | extraction | met |
+| Largest lead or gap of the clock phases | at most 1.5 | 1.4322 | ns | slow_hot | extraction | met |
+| Time F2 is high in each 50 ns period | at least 22 | 23.842 | ns | slow_hot | extraction | met |
+| Skew of F1 against its complement, worse edge | at most 50 | 27.416 | ps | typical | extraction | met |
+| Skew of F1e against its complement, worse edge | at most 50 | 43.842 | ps | typical | extraction | met |
+| Skew of F2 against its complement, worse edge | at most 50 | 23.048 | ps | typical | extraction | met |
+| Skew of F2e against its complement, worse edge, with the next stage's summing-node gates on both | at most 50 | 15.349 | ps | typical | extraction | met |
+| Current into the vdd pin with pd high and the clock running, from a transient | at most 1000 | 22.855 | nA | fast_hot | extraction | met |
+| Current into the vdd pin with pd high and the clock running, from a transient | at most 50 | 1.7502 | nA | typical | extraction | met |
+| Periods after pd falls until every held value stays within 5.1 mV, on the function staircase after a standby that starts from the operating point | at most 20 | 10 | periods | fast_cold | extraction | met |
+| Phase margin of the differential loop, sampling configuration, vcm 30 mV either side of 0.9 V | at least 60 | 67.394 | deg | slow_cold vcm=0.93 | extraction | met |
+| Phase margin of the differential loop, hold configuration, vcm 30 mV either side of 0.9 V | at least 60 | 73.269 | deg | slow_cold vcm=0.93 | extraction | met |
+| Phase margin of the differential loop, hold configuration, with the next stage's switch held open | at least 60 | 70.501 | deg | slow_cold next_stage=0 | extraction | met |
+| Gain error \|G - 1\| from nine DC levels across +-0.6 V, vcm 30 mV either side of 0.9 V | at most 0.6 | 0.18247 | % | slow_cold vcm=0.93 | extraction | met |
+| Largest deviation of the held value from the best-fit line over nine DC levels, vcm 30 mV either side of 0.9 V | at most 1.5 | 0.36089 | mV | slow_cold vcm=0.93 | extraction | met |
+| Held-value error of the IP's own output at the end of the hold, vcm 30 mV either side of 0.9 V | at most 5.1 | 2.1784 | mV | slow_cold vcm=0.93 | extraction | met |
+| Offset without mismatch with the input common mode 50 mV above and below vcm | at least -0.1, at most 0.1 | -0.033514 | mV | fast_cold input_cm=-0.05 | extraction | met |
+| SFDR for a 64-sample coherent tone at the slow corners, where the input gates are weakest | at least 55 | 59.739 | dB | slow_cold | extraction | met |
+| Largest difference between model and transistor held values on the sfdr tone and 14 ns into the hold after full-scale steps | at most 1 | 0.2954 | mV | slow_cold | model against extraction | met |
 
-Each drawn cell's own run (`signoff run signoff/CELL.toml`, typical, slow_cold and fast_hot) has
-zero DRC errors in Magic and KLayout and an LVS match. The CMFB and sampler runs end in SIGNOFF
-PASS. The OTA's row is measured on the extracted OTA with the bias block as its schematic and an
-ideal common-mode loop in its testbench, so signoff labels it "met on the schematic", and the OTA
-run ends in SIGNOFF OPEN with that row in signoff/pending until the bias block is drawn:
+The macro's own rows (signoff/macro.toml, SIGNOFF OPEN):
+
+| Row | Limit | Worst | Unit | Corner | Source | Status |
+|---|---|---|---|---|---|---|
+| Held-value error on the full-scale DC staircase at 20 MS/s, on the flat extraction of the whole channel | at most 5.1 | 1.4637 | mV | fast_hot | flat extraction | met |
+| Differential offset without mismatch on the flat extraction, where the top-level wiring adds only systematic offset | at least -0.2, at most 0.2 | -0.13574 | mV | fast_hot | flat extraction | met |
+| Area of the whole channel, which a chip places 64 times | at most 15000 | 16851 | um2 | outline | layout | missed |
+
+The macro passes DRC in Magic and KLayout, LVS against circuits/neesa.spice and the five leaves'
+schematics, and the lef check on build/lef/neesa.lef. Its area misses the 15,000 um2 target and
+stands in signoff/pending: the leaves were drawn before the macro, so the OTA's input pair and
+the sampler's summing nodes sit deep inside them and two channels carry the long runs past the
+stack (doc/layout.rst). Each leaf's own run ends in SIGNOFF PASS:
 
 | Cell | Row | Limit | Worst | Area | Wiring capacitance |
 |---|---|---|---|---|---|
-| ota | open-loop gain at 1 kHz, bias block as schematic | at least 60 dB | 65.88 dB (fast_hot) | 4603 um2 | 605 fF |
-| cmfb | common-mode error, outputs driven | within +-10 mV | -5.04 mV (slow_cold) | 828 um2 | 111 fF |
+| ota | open-loop gain at 1 kHz, with the drawn bias block | at least 60 dB | 65.88 dB (fast_hot) | 4603 um2 | 605 fF |
+| cmfb | common-mode error, outputs driven | within +-10 mV | -5.25 mV (slow_cold) | 828 um2 | 117 fF |
 | sampler | sampling capacitance mismatch | within +-5 fF | 0.91 fF | 5143 um2 | 780 fF |
+| clkgen | F1e lead over F1 | at least 0.2 ns | 0.694 ns (fast_hot) | 940 um2 | 245 fF |
+| bias | tail current over its nominal 400 uA | 0.95 to 1.15 | 1.0845 (fast_hot) | 1106 um2 | 213 fF |
 
-The run ends in SIGNOFF PASS. The model rows come from the model benches, which run their own block
-simulations at each corner on the same netlists (the extracted OTA, CMFB and sampler), fit the
-model's parameters and then run the model in Icarus Verilog. model_transient compares the model with
-its own transistor runs sample by sample on the sfdr tone and 14 ns into the hold after full-scale
-steps, and prints the differences at 5 and 8 ns too (at slow_cold 2.9 and 11.9 mV, where the
-transistors still settle from a knee that the model places at 5 % of the step). The rows at vcm 0.87
-and 0.93 V, without the next stage's load and with the input common mode 50 mV from vcm hold the
-track-and-hold to its references' tolerances. Four planted faults are caught: f1e_late,
-ota_pair_crossed and sampler_pmos in signoff/neesa.toml, sampler_missing_via in
-signoff/sampler.toml. Missed design targets of the plan (two settling targets after three recorded
-attempts, sfdr of 60 dB and gain error of 0.06 % at their worst corners, the 150 ohm input-gate
-budget, the INL target of 0.12 mV at slow_cold with vcm at 0.93 V, the folding pole's factor of four
-over the crossover and the sign-off time budget) stand in signoff/pending with their best figures,
-and so does the gain-of-two stage, which is not built yet. The datasheet, doc/datasheet.rst, has the
-figures of this run with minimum, typical and maximum over the corners and the plots, and
-doc/characterisation.rst has the longer runs of `make characterise`, which were not repeated after
-the gate change and the OTA's resize. The crossing runs outside CI are in doc/crossings.rst. The
-clocked benches run twelve lead-in periods from start values, and the common-mode gate of each bench
-voids any run whose output common mode is more than 20 mV from vcm at the first measured hold. The
-largest such error over the 100 offset runs of the run is 14.7 mV.
+The model rows come from the model benches, which run their own block simulations at each corner
+on the same netlists, fit the model's parameters and then run the model in Icarus Verilog.
+model_transient compares the model with its own transistor runs sample by sample on the sfdr tone
+and 14 ns into the hold after full-scale steps. The rows at vcm 0.87 and 0.93 V, without the next
+stage's load and with the input common mode 50 mV from vcm hold the track-and-hold to its
+references' tolerances. The powerdown rows take the standby current from a transient with the
+clock running and the wake-up from the function staircase after pd falls. Four planted faults are
+caught: f1e_late (which now patches the clock generator's layout too), ota_pair_crossed and
+sampler_pmos in signoff/neesa.toml, sampler_missing_via in signoff/sampler.toml. Missed design
+targets of the plan (two settling targets, sfdr of 60 dB and gain error of 0.06 % at their worst
+corners, the 150 ohm input-gate budget, the INL target of 0.12 mV at slow_cold with vcm at 0.93 V,
+the folding pole's factor of four over the crossover, the macro's area and the sign-off time
+budget) stand in signoff/pending with their best figures, and so does the gain-of-two stage, which
+is not built yet. The datasheet, doc/datasheet.rst, has the figures of this run with minimum,
+typical and maximum over the corners and the plots. The crossing and characterisation records
+(doc/crossings.rst, doc/characterisation.rst) were made before the clock generator and the bias
+block were drawn and were not repeated.
 
-`signoff run signoff/neesa.toml` took 1,308 s on 8 cores, 1,143 s for its rows and 164 s for its
-faults, and `make test` 1,349 s and 7,917 CPU seconds, under the 30 minutes that CI aims at but
-over the 7,500 CPU seconds of the plan's budget, by 417 s; the shortfall stands in
-signoff/pending. The design notes (Sign-off time) have each bench's runs and seconds.
+`signoff run signoff/neesa.toml` took 1,612 s on 8 cores, 1,416 s for its rows and 195 s for its
+faults, and `make test` 1,712 s and 10,225 CPU seconds (10,093 user, 132 system), about 85 minutes
+on 2 cores, under CI's 120. That is over the plan's budget, and stands in signoff/pending; the
+extracted clock generator and bias block made every clocked bench 20 to 30 % dearer than with
+their schematics (design notes, Sign-off time).
 
 ## Pins
 
@@ -173,7 +188,7 @@ circuits/neesa.sym give the same pins.
 | model/ | the real-number model neesa.sv, its testbench tb_neesa.sv and the Icarus runner icarus.py |
 | crossings/ | the configuration of the crossing runs, with the OTA's headroom and folding-pole benches, which CI does not run |
 | characterise/ | the configuration and record script of the long runs, which CI does not run |
-| tests/ | pytest tests of the budget, the bench measurements against the known-answer decks of tests/cases, the model and its bench, the balance script, the datasheet and run-time scripts, and the planted faults |
+| tests/ | pytest tests of the budget, the bench measurements against the known-answer decks of tests/cases, the model and its bench, the balance script, the symbol's pins, the datasheet and run-time scripts, and the planted faults |
 | doc/ | the datasheet (datasheet.rst, with the tables and plots that datasheet.py generates), design review, design notes, the crossing and characterisation records, and runtimes.py, which reads each bench's seconds a run from a sign-off run's folders |
 
 ## Use
