@@ -78,6 +78,7 @@ let vcm_standby_na = -1e9*ivcm_standby
 * first fall after 310 ns ends the first hold
 let samples = 22
 let errors = vector(samples)
+let count = 0
 let n = 1
 while n <= samples
   let t_held = 349.9e-9 + 50e-9*(n - 1)
@@ -91,19 +92,14 @@ while n <= samples
   if e_load > e_end
     let errors[n - 1] = e_load
   end
-  let n = n + 1
-end
-
-* the last sample further off than 5.1 mV; a failed measure voids the figure when that is the
-* last sample simulated, because the count is then undecided
-let count = 0
-let n = 1
-while n <= samples
   if errors[n - 1] > 5.1e-3
     let count = n
   end
   let n = n + 1
 end
+
+* count is the last sample further off than 5.1 mV; a failed measure voids the figure when that is
+* the last sample simulated, because the count is then undecided
 let decided_ramp = (time - 1n) * (samples - 0.5 - count)
 meas tran decided when decided_ramp=1e-15 rise=1
 let wakeup_periods = count + 0*decided

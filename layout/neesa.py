@@ -86,7 +86,7 @@ def vline(layer, x, y1, y2, width=0.3):
 
 
 def cut(layer, x, y, size):
-    return box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    return dev.square(cell, layer, x, y, size)
 
 
 def via1(x, y):
