@@ -7,7 +7,7 @@ xcsp cmc outp sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51 $ 150 fF against about 0.
 xcsn cmc outn sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 
 * refresh capacitors
-xcrp rtopp rbotp sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51 $ 150 fF, equal to the sense value, so a start-up error halves each period and switch charge is diluted
+xcrp rtopp rbotp sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51 $ 150 fF, equal to the sense value, so switch charge is diluted
 xcrn rtopn rbotn sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 
 * f1, refresh capacitors charged to vcm - vbcm

@@ -458,7 +458,10 @@ def read_log_figures(path):
 def read_clock(run, config, values):
     specs = [spec for spec in config.specs if spec["figure"].startswith("clkgen.")]
     table = {}
+    kinds = set()
     for corner in config.corner_names:
+        cells = Path(run, "spec", "clkgen", corner, "cells.spice")
+        kinds.add(simulated_cells(cells, ["clkgen"]).get("clkgen"))
         path = Path(run, "spec", "clkgen", corner, "run.log")
         figures = read_log_figures(path)
         edges = [value for name, value in figures.items()
@@ -478,7 +481,11 @@ def read_clock(run, config, values):
                 if entry.corner == corner and not math.isclose(entry.value, printed, rel_tol=1e-4):
                     fail(path, f"{spec['figure']} is {printed} here, "
                                f"but {entry.value} in values.csv")
-    return specs, table
+    if len(kinds) != 1:
+        fail(Path(run, "spec", "clkgen"), "the clock generator is simulated as its schematic at "
+             "some corners and as its extracted layout at others")
+    kind = {"extracted": "extracted layout", "schematic": "schematic"}[kinds.pop()]
+    return specs, table, kind
 
 
 def read_model_hold(run, config):
@@ -669,7 +676,7 @@ def conditions_lines(config):
     return lines
 
 
-def clock_lines(specs, table, config, label):
+def clock_lines(specs, table, kind, config, label):
     corners = config.corner_names
     cells = []
     for spec in specs:
@@ -683,7 +690,8 @@ def clock_lines(specs, table, config, label):
         cells.append([about, unit, "none"] + [number(table[corner][name]) for corner in corners])
     lines = paragraph(
         f"The figures below are from the clkgen bench of {label}. The clock generator is simulated "
-        "as its schematic, loaded by the gates of the sampler, the CMFB and the next stage.")
+        f"as its {kind} alone, without the macro's top-level wiring, loaded by the gates of the "
+        "sampler, the CMFB and the next stage.")
     header = ["Figure", "Unit", "Limit"] + corners
     return lines + list_table("Clock generator at each corner", header, cells,
                               [30, 5, 12] + [8] * len(corners))

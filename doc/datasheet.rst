@@ -59,8 +59,7 @@ stage takes its sample while the flip gates still hold the output.
 The CMFB holds the output common mode at vcm in both phases. Two sense capacitors from the outputs
 to cmc, the gate line of the OTA's sinks, form the common-mode average. During F1 two refresh
 capacitors of the same size are charged to vcm - vbcm, where vbcm is the nominal cmc from the
-bias block, and during F2 they are placed across the sense capacitors. A common-mode error at
-start-up at least halves in every period.
+bias block, and during F2 they are placed across the sense capacitors.
 
 Block diagram
 -------------
@@ -154,12 +153,13 @@ Power-down
 ----------
 
 pd high puts the channel in standby. The clock generator holds F1 and F1e high and F2 and F2e low
-and passes no clock edge beyond its first gate, so the summing nodes and plates stay tied and the
-first hold after wake-up is a valid sample. The bias block opens the iref path and clamps vbn and
-vbnc to vss and vbp and vbpc to vdd, which turns off the OTA and every mirror. The CMFB ties the
-outputs to vcm and cmc to vbcm, which the bias block leaves on its capacitors, so the sense
-capacitors keep their nominal charge. Every short pfet of the clock generator is 0.18 um long,
-because at 0.15 um the drivers that are off in standby leak about 2.4 uA at fast_hot.
+and passes no clock edge beyond its first gate, so the summing nodes and plates stay tied. Held
+values are valid only once the wake-up time of the wakeup row has passed after pd falls, and the
+holds before it are not. The bias block opens the iref path and clamps vbn and vbnc to vss and vbp
+and vbpc to vdd, which turns off the OTA and every mirror. The CMFB ties the outputs to vcm and cmc
+to vbcm, which the bias block leaves on its capacitors, so the sense capacitors keep their nominal
+charge. Every short pfet of the clock generator is 0.18 um long, because at 0.15 um the drivers that
+are off in standby leak about 2.4 uA at fast_hot.
 
 The powerdown testbench starts from the operating point with pd high, which is where an arbitrarily
 long standby leaves every node that standby does not drive, runs six periods of standby with the
@@ -257,14 +257,17 @@ stage. The table also gives figures that no row judges.
 Electrical characteristics
 --------------------------
 
-The table lists every row of the specification and every row that the project adds, with the
-figures of one sign-off run. The Source column gives, for each row, the cells that were simulated
-as their extracted layouts (Magic, capacitance only) and those simulated as schematics, or says
-that the figure comes from the model. The sign-off run marks a row "met on the schematic" when any
-of its cells is a schematic, and the Status column gives such a row as met. ngspice has no
-periodic noise analysis, so the noise row is an estimate from .noise with the clock frozen in
-each phase plus 2kT/CS. A row that the run did not measure, or that misses its limit, is listed
-with its status.
+The table lists every row of the specification and every row that the project adds, with the figures
+of one sign-off run. The Source column gives, for each row, the cells that were simulated as their
+extracted layouts (Magic, capacitance only) and those simulated as schematics, or says that the
+figure comes from the model. In every row the top-level wiring that joins the cells is a schematic
+(circuits/neesa.spice), so the figures are those of the cells, not of the whole macro. On the whole
+macro the wiring adds the systematic offset of the macro's own offset row (``macro_offset``, under
+The whole channel) to the offset row's mean and to the offset without mismatch
+(``offset_input_cm``). The sign-off run marks a row "met on the schematic" when any of its cells is
+a schematic, and the Status column gives such a row as met. ngspice has no periodic noise analysis,
+so the noise row is an estimate from .noise with the clock frozen in each phase plus 2kT/CS. A row
+that the run did not measure, or that misses its limit, is listed with its status.
 
 .. include:: datasheet_characteristics.rst
 

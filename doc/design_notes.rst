@@ -1546,3 +1546,20 @@ fell from 59.91 to 59.74 dB, and the F1e skew at typical rose from 24 to 44 ps o
 because the layout's wiring weighs more on early1_bar than on early1_pass. Every row stays met.
 The OTA's tail runs 4 to 8.5 % above 400 uA in the bias block's own bench, because the tail
 source is not cascoded and works at about 1.1 V of vds against the reference's 0.23 V.
+
+Statements of the datasheet that the circuit did not bear out
+-------------------------------------------------------------
+Four statements of the datasheet and the README were written from the plan or from the cells' own
+runs, and runs on the flat extraction of the whole macro did not bear them out. The first hold
+after wake-up was called a valid sample, but the OTA is off in standby and its bias recovers
+through the iref mirror before the loop holds anything; the powerdown bench counts the periods to
+the last bad hold, so no row looked at the first one. A common-mode error was said to at least
+halve in every period, from Cr/(Cs + Cr) with equal capacitors, but the drawn CMFB removes less
+than half of it each period, and no bench had measured the factor. The electrical
+characteristics read as the macro's, while their rows take the top-level wiring as a schematic,
+which on the macro adds systematic offset and gain error. The clock timing paragraph still called
+the clock generator a schematic after it was drawn, because that sentence was fixed text in the
+datasheet script, and its table is the cell's own, without the macro's wiring. The datasheet and
+the README now say that held values are valid only after the wakeup row's periods, the halving
+sentence is withdrawn, and the electrical characteristics and clock timing say what was
+simulated; the datasheet script takes the clock generator's kind from the run.

@@ -322,3 +322,9 @@ that now covers it.
        starts from the operating point with pd high, which is where an arbitrarily long standby
        leaves every node that standby does not drive.
      - wakeup in signoff/neesa.toml, at most 20 periods at every corner.
+   * - Documents
+     - The datasheet called the first hold after wake-up valid, said a common-mode error halves
+       each period, and gave the cells' figures as the macro's.
+     - medium
+     - Each statement corrected or withdrawn (design notes).
+     - wakeup and macro_offset rows.

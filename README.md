@@ -9,7 +9,7 @@ CMFB holds the outputs at vcm. The summing nodes are released first, on the earl
 (bottom-plate sampling), and in hold each capacitor flips onto the output that shared its summing
 node, which cancels the stored offset. Capacitor mismatch drops out of the gain because each
 capacitor is its own feedback element. The clock generator exports its phases for the next stage,
-and pd puts the channel in standby, from which it wakes in a few periods.
+and pd puts the channel in standby, from which it wakes within the periods of its wakeup row.
 
 ```
                  +--------------------------- neesa (macro) ----------------------------+
@@ -61,7 +61,9 @@ the flat extraction of the whole macro, its top-level wiring included, at typica
 fast_hot. The noise figure is an estimate from .noise in both phases plus 2kT/CS, because ngspice
 has no periodic noise analysis.
 
-The specification's rows (signoff/neesa.toml, SIGNOFF PASS):
+The specification's rows (signoff/neesa.toml, SIGNOFF PASS), here and in the next table with the
+top-level wiring as a schematic, so that on the whole macro the wiring adds the systematic offset
+of the macro's offset row below to the offset row's mean and to the offset without mismatch:
 
 | Row | Limit | Worst | Unit | Corner | Source | Status |
 |---|---|---|---|---|---|---|
