@@ -281,7 +281,8 @@ def simulated_cells(path, cell_names):
     return kinds
 
 
-def transistor_source(run, bench, cell_names, netlists):
+def bench_kinds(run, bench, cell_names):
+    """each cell's kind, extracted or schematic, alike in every run of the bench"""
     folders = sorted(Path(run, "spec", bench).glob("*/"))
     if not folders:
         fail(Path(run, "spec", bench), "missing, but values.csv has figures of this bench")
@@ -292,13 +293,17 @@ def transistor_source(run, bench, cell_names, netlists):
             if kinds.setdefault(cell, kind) != kind:
                 fail(folder / "cells.spice",
                      f"{cell} is {kind} here but {kinds[cell]} in another run of {bench}")
+    return kinds
 
+
+def transistor_source(run, bench, cell_names, netlists):
+    kinds = bench_kinds(run, bench, cell_names)
     extracted = [cell for cell in cell_names if kinds.get(cell) == "extracted"]
     schematic = [cell for cell in cell_names if kinds.get(cell) == "schematic"]
     if ("schematic" in netlists) != bool(schematic):
-        fail(folders[0] / "cells.spice",
+        fail(Path(run, "spec", bench),
              f"values.csv gives the netlist of {bench} as {', '.join(sorted(netlists))}, "
-             f"which these cells contradict")
+             f"which the cells of its runs contradict")
 
     parts = []
     if extracted:
@@ -458,10 +463,7 @@ def read_log_figures(path):
 def read_clock(run, config, values):
     specs = [spec for spec in config.specs if spec["figure"].startswith("clkgen.")]
     table = {}
-    kinds = set()
     for corner in config.corner_names:
-        cells = Path(run, "spec", "clkgen", corner, "cells.spice")
-        kinds.add(simulated_cells(cells, ["clkgen"]).get("clkgen"))
         path = Path(run, "spec", "clkgen", corner, "run.log")
         figures = read_log_figures(path)
         edges = [value for name, value in figures.items()
@@ -481,11 +483,8 @@ def read_clock(run, config, values):
                 if entry.corner == corner and not math.isclose(entry.value, printed, rel_tol=1e-4):
                     fail(path, f"{spec['figure']} is {printed} here, "
                                f"but {entry.value} in values.csv")
-    if len(kinds) != 1:
-        fail(Path(run, "spec", "clkgen"), "the clock generator is simulated as its schematic at "
-             "some corners and as its extracted layout at others")
-    kind = {"extracted": "extracted layout", "schematic": "schematic"}[kinds.pop()]
-    return specs, table, kind
+    kind = bench_kinds(run, "clkgen", ["clkgen"])["clkgen"]
+    return specs, table, {"extracted": "extracted layout", "schematic": "schematic"}[kind]
 
 
 def read_model_hold(run, config):
